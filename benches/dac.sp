@@ -1,0 +1,119 @@
+dobtoa dac: threshold span and step of the trim DAC
+.include $ROOT/circuits/channel.spice
+
+.param qpad=4f tpad=2n
+
+* supplies, channel on its own 0 V source
+Vsup vsup 0 {vdd}
+Vdda vsup vdda 0
+Vref_sup vref_sup 0 {vdd}
+
+* bench reference: kit PMOS mirror on its own supply
+Iref_set refd 0 10u
+XPr1 refd refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPr2 iref refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* enables high, injector idle
+Vhi hi_src 0 {vdd}
+Vlo lo_src 0 0
+Ren1 hi_src en_bias 200
+Ren2 hi_src en_pa 200
+Ren3 hi_src en_disc 200
+Ren4 hi_src hit_en 200
+Rcal lo_src cal 200
+Rcal_en lo_src cal_en 200
+Rvcal lo_src vcal 100
+
+* trim drivers, set by the code loop below
+Vt4 t4_src 0 0
+Vt3 t3_src 0 0
+Vt2 t2_src 0 0
+Vt1 t1_src 0 0
+Vt0 t0_src 0 0
+Rt4 t4_src trim4 200
+Rt3 t3_src trim3 200
+Rt2 t2_src trim2 200
+Rt1 t1_src trim1 200
+Rt0 t0_src trim0 200
+
+* pad: 4 pF and a 4 fC drift pulse leaving IN
+Cpad in 0 4p
+Ipad in 0 pwl(0 0 {tpad} 0 {tpad+10p} {2*qpad/500p} {tpad+500p} 0)
+
+Xch in hit iref en_bias en_pa en_disc hit_en trim4 trim3 trim2 trim1 trim0
++ cal cal_en vcal vdda 0 channel
+
+.control
+set num_threads=1
+
+* supply level for the trim drivers
+op
+let vhigh = v(vsup)
+set vhigh = $&vhigh
+
+* VREF - Vbase at every code
+set step_max = 0
+set code = 0
+repeat 32
+  let code = $code
+  let b4 = floor(code/16)
+  let b3 = floor((code - 16*b4)/8)
+  let b2 = floor((code - 16*b4 - 8*b3)/4)
+  let b1 = floor((code - 16*b4 - 8*b3 - 4*b2)/2)
+  let b0 = code - 16*b4 - 8*b3 - 4*b2 - 2*b1
+  let v4 = b4*$vhigh
+  let v3 = b3*$vhigh
+  let v2 = b2*$vhigh
+  let v1 = b1*$vhigh
+  let v0 = b0*$vhigh
+  alter vt4 dc = $&v4
+  alter vt3 dc = $&v3
+  alter vt2 dc = $&v2
+  alter vt1 dc = $&v1
+  alter vt0 dc = $&v0
+  op
+  let vdiff = v(xch.vref) - v(xch.xdac.vbase)
+  echo "code $code VREF - Vbase = $&vdiff V"
+  if $code eq 0
+    set vdiff_0 = $&vdiff
+  else
+    let step = abs(vdiff - $vdiff_prev)
+    if step gt $step_max
+      set step_max = $&step
+    end
+  end
+  if $code eq 16
+    set vdiff_16 = $&vdiff
+  end
+  if $code eq 31
+    set vdiff_31 = $&vdiff
+  end
+  set vdiff_prev = $&vdiff
+  let code_next = $code + 1
+  set code = $&code_next
+end
+
+* gain from a 4 fC pulse at code 16
+alter vt4 dc = $vhigh
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
+echo "running the 4 fC transient at code 16"
+save xch.pa_out
+tran 2p 12n
+meas tran vbase avg v(xch.pa_out) from=1n to=1.9n
+meas tran vpeak max v(xch.pa_out) from=2n to=10n
+let gain_v_fc = (vpeak - vbase)/4
+
+* figures
+let gain_mv_fc = gain_v_fc*1e3
+let span_fc = ($vdiff_31 - $vdiff_0)/gain_v_fc
+let step_fc = $step_max/gain_v_fc
+let vref_minus_base_16_mv = $vdiff_16*1e3
+echo "span_fc = $&span_fc"
+echo "step_fc = $&step_fc"
+echo "gain_mv_fc = $&gain_mv_fc"
+echo "vref_minus_base_16_mv = $&vref_minus_base_16_mv"
+.endc
+.end

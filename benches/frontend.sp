@@ -1,0 +1,107 @@
+dobtoa frontend: noise, rise time and jitter estimate at PA_OUT
+.include $ROOT/circuits/channel.spice
+
+* KLU gives wrong .noise results, so the sparse solver is named here
+.option sparse
+
+.param qbig=10f qsmall=4f tbig=2n tsmall=22n
+
+* supplies, channel on its own 0 V source
+Vsup vsup 0 {vdd}
+Vdda vsup vdda 0
+Vref_sup vref_sup 0 {vdd}
+
+* bench reference: kit PMOS mirror on its own supply
+Iref_set refd 0 10u
+XPr1 refd refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPr2 iref refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* enables high, trim code 16, injector idle
+Vhi hi_src 0 {vdd}
+Vlo lo_src 0 0
+Ren1 hi_src en_bias 200
+Ren2 hi_src en_pa 200
+Ren3 hi_src en_disc 200
+Ren4 hi_src hit_en 200
+Rt4 hi_src trim4 200
+Rt3 lo_src trim3 200
+Rt2 lo_src trim2 200
+Rt1 lo_src trim1 200
+Rt0 lo_src trim0 200
+Rcal lo_src cal 200
+Rcal_en lo_src cal_en 200
+Rvcal lo_src vcal 100
+
+* pad: 4 pF and two drift pulses leaving IN, 10 fC then 4 fC
+* Each pulse rises in 10 ps and falls linearly to zero at 500 ps.
+Cpad in 0 4p
+Ipad in 0 dc 0 ac 1 pwl(0 0 {tbig} 0 {tbig+10p} {2*qbig/500p} {tbig+500p} 0
++ {tsmall} 0 {tsmall+10p} {2*qsmall/500p} {tsmall+500p} 0)
+
+Xch in hit iref en_bias en_pa en_disc hit_en trim4 trim3 trim2 trim1 trim0
++ cal cal_en vcal vdda 0 channel
+
+.control
+set num_threads=1
+
+* operating point
+op
+let baseline_v = v(xch.pa_out)
+let cascode_v = v(xch.xpa.y)
+let load_headroom_v = v(vdda) - v(xch.xpa.y) - @m.xch.xpa.xmload.msky130_fd_pr__pfet_01v8[vdsat]
+let tail_headroom_v = v(vdda) - v(xch.xdf.tail) - @m.xch.xdf.xt1.msky130_fd_pr__pfet_01v8[vdsat]
+
+* output noise between PA_OUT and VREF
+echo "running .noise, 1 kHz to 10 GHz"
+noise v(xch.pa_out, xch.vref) ipad dec 20 1k 10G 100000
+setplot noise2
+let noise_rms_v = onoise_total
+let rf_noise_v = 'onoise_total_r.xch.xpa.xrf.rbody'
+
+* void the run if the feedback resistor is silent in .noise
+let rf_noisy = rf_noise_v gt 1e-6
+let rf_check = 1/rf_noisy
+
+* transients, 10 fC at 2 ns and 4 fC at 22 ns
+echo "running the 10 fC and 4 fC transients"
+save xch.pa_out
+tran 2p 34n
+let vo = v(xch.pa_out)
+let dvo = deriv(vo)
+meas tran vbase avg vo from=1n to=1.9n
+meas tran vpeak max vo from=2n to=12n
+let amp = vpeak - vbase
+let level10 = vbase + 0.1*amp
+let level90 = vbase + 0.9*amp
+let level2fc = vbase + 0.2*amp
+meas tran t10 when vo=level10 rise=1 td=2n
+meas tran t90 when vo=level90 rise=1 td=2n
+meas tran t2big when vo=level2fc rise=1 td=2n
+meas tran t2small when vo=level2fc rise=1 td=22n
+meas tran slope_big find dvo at=t2big
+meas tran slope_small find dvo at=t2small
+
+* figures
+let gain_v_fc = amp/10
+let gain_mv_fc = gain_v_fc*1e3
+let noise_fc = noise2.noise_rms_v/gain_v_fc*noise2.rf_check
+let rise_ns = (t90 - t10)*1e9
+let jitter_10fc_ps = noise2.noise_rms_v/slope_big*1e12
+let jitter_4fc_ps = noise2.noise_rms_v/slope_small*1e12
+let rf_noise_uv = noise2.rf_noise_v*1e6
+let baseline_v = op1.baseline_v
+let cascode_v = op1.cascode_v
+let load_headroom_v = op1.load_headroom_v
+let tail_headroom_v = op1.tail_headroom_v
+echo "noise_fc = $&noise_fc"
+echo "rise_ns = $&rise_ns"
+echo "jitter_10fc_ps = $&jitter_10fc_ps"
+echo "jitter_4fc_ps = $&jitter_4fc_ps"
+echo "gain_mv_fc = $&gain_mv_fc"
+echo "baseline_v = $&baseline_v"
+echo "cascode_v = $&cascode_v"
+echo "load_headroom_v = $&load_headroom_v"
+echo "tail_headroom_v = $&tail_headroom_v"
+echo "rf_noise_uv = $&rf_noise_uv"
+.endc
+.end

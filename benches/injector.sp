@@ -1,0 +1,87 @@
+dobtoa injector: charge at the 1 fC level and at the supply, rise time
+.include $ROOT/circuits/channel.spice
+
+* drawn MIM of the injector (65 fF at typical)
+.param cdrawn=65f
+.param vcal_low={1f/cdrawn} vcal_high={vdd}
+.param tlow=5n thigh=40n
+
+* supplies, channel on its own 0 V source
+Vsup vsup 0 {vdd}
+Vdda vsup vdda 0
+Vref_sup vref_sup 0 {vdd}
+
+* bench reference: kit PMOS mirror on its own supply
+Iref_set refd 0 10u
+XPr1 refd refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPr2 iref refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* enables high, trim code 16, channel's own injector idle
+Vhi hi_src 0 {vdd}
+Vlo lo_src 0 0
+Ren1 hi_src en_bias 200
+Ren2 hi_src en_pa 200
+Ren3 hi_src en_disc 200
+Ren4 hi_src hit_en 200
+Rt4 hi_src trim4 200
+Rt3 lo_src trim3 200
+Rt2 lo_src trim2 200
+Rt1 lo_src trim1 200
+Rt0 lo_src trim0 200
+Rcal_ch lo_src cal_ch 200
+Ren_ch lo_src cal_en_ch 200
+Rvcal_ch lo_src vcal_ch 1k
+
+* injector at the 1 fC level, fired first
+Vlvl_low lvl_low 0 {vcal_low}
+Rlvl_low lvl_low vcal_low 1k
+Rcal_en_low hi_src cal_en_low 50
+Vcal_low cal_src_low 0 pulse(0 {vdd} {tlow} 100p 100p 100n 200n)
+Rcal_low cal_src_low cal_low 50
+Xinj_low cal_low cal_en_low vcal_low out_low vdda 0 injector
+Vamm_low in out_low 0
+
+* injector at the supply, fired once the first pulse is over
+Vlvl_high lvl_high 0 {vcal_high}
+Rlvl_high lvl_high vcal_high 1k
+Rcal_en_high hi_src cal_en_high 50
+Vcal_high cal_src_high 0 pulse(0 {vdd} {thigh} 100p 100p 100n 200n)
+Rcal_high cal_src_high cal_high 50
+Xinj_high cal_high cal_en_high vcal_high out_high vdda 0 injector
+Vamm_high in out_high 0
+
+* pad and channel
+Cpad in 0 4p
+Xch in hit iref en_bias en_pa en_disc hit_en trim4 trim3 trim2 trim1 trim0
++ cal_ch cal_en_ch vcal_ch vdda 0 channel
+
+.control
+set num_threads=1
+save i(vamm_low) i(vamm_high) v(in)
+tran 10p 80n
+
+* integrate each injector's current out of IN
+let q_low = integ(i(vamm_low))
+let q_high = integ(i(vamm_high))
+meas tran q_low_end find q_low at=35n
+meas tran q_high_end find q_high at=79n
+
+* take 10-90 % of each charge step
+let q_low_10 = 0.1*q_low_end
+let q_low_90 = 0.9*q_low_end
+let q_high_10 = 0.1*q_high_end
+let q_high_90 = 0.9*q_high_end
+meas tran t_low_10 when q_low=q_low_10 rise=1
+meas tran t_low_90 when q_low=q_low_90 rise=1
+meas tran t_high_10 when q_high=q_high_10 rise=1
+meas tran t_high_90 when q_high=q_high_90 rise=1
+
+* print both rise times under one name, so both are judged
+let q_max_fc = q_high_end*1e15
+let q_1fc_fc = q_low_end*1e15
+let rise_ns = (t_low_90-t_low_10)*1e9
+print q_max_fc q_1fc_fc rise_ns
+let rise_ns = (t_high_90-t_high_10)*1e9
+print rise_ns
+.endc
+.end

@@ -1,0 +1,34 @@
+* dobtoa channel
+
+.subckt channel IN HIT IREF EN_BIAS EN_PA EN_DISC HIT_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ CAL CAL_EN VCAL VDDA VSSA
+
+* bias network
+Xbias IREF EN_BIAS EN_PA EN_DISC VBP_PA VBPB_PA VBN_PA VCAS VBP_DISC VBN_DISC VDDA VSSA bias
+
+* front end
+Xinj CAL CAL_EN VCAL IN VDDA VSSA injector
+Xpa IN PA_OUT VBP_PA VBPB_PA VBN_PA VCAS VDDA VSSA preamp
+Xdac TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VBP_PA VBN_PA VCAS VDDA VSSA trim_dac
+
+* discriminator
+Xdf PA_OUT VREF DF_P DF_N VBP_DISC VDDA VSSA disc_front
+Xdb DF_P DF_N HIT EN_DISC HIT_EN VBP_DISC VBN_DISC VDDA VSSA disc_back
+
+* wire load estimates
+* Plain capacitors stand for routing, about 0.1 fF/um of metal over substrate;
+* extraction replaces them once the core is drawn.
+Cw_in IN VSSA 30f
+Cw_pa PA_OUT VSSA 15f
+Cw_ref VREF VSSA 25f
+Cw_dfp DF_P VSSA 5f
+Cw_dfn DF_N VSSA 5f
+Cw_hit HIT VSSA 20f
+Cw_vbp_pa VBP_PA VSSA 40f
+Cw_vbpb_pa VBPB_PA VSSA 40f
+Cw_vbn_pa VBN_PA VSSA 40f
+Cw_vcas VCAS VSSA 40f
+Cw_vbp_disc VBP_DISC VSSA 40f
+Cw_vbn_disc VBN_DISC VSSA 40f
+
+.ends channel

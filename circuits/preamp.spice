@@ -1,0 +1,36 @@
+* dobtoa preamplifier
+
+.subckt preamp IN PA_OUT VBP_PA VBPB_PA VBN_PA VCAS VDDA VSSA
+
+* input device, 0.7 mA
+* A .noise run of this device alone (0.7 mA, Vds 0.34 V, 27 C) gives gm 13.4 mS
+* and gamma 1.78, so e_n = sqrt(4kT gamma / gm) is 1.48 nV/sqrt(Hz).
+XMin X IN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=150 L=0.15 nf=8 ad=21.75 as=27.19 pd=152.3 ps=190.4
+
+* cascode, 0.2 mA
+XMcas Y VCAS X VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+
+* bleed, 0.5 mA at 0.27 V of overdrive
+XMbleed X VBPB_PA VDDA VDDA sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* load, 0.2 mA at 0.11 V of Vdsat
+* L=0.25 keeps the drain capacitance on Y low for the Vdsat that the slow_cold
+* swing needs.
+XMload Y VBP_PA VDDA VDDA sky130_fd_pr__pfet_01v8 W=140 L=0.25 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.6
+
+* follower, 0.15 mA
+* The body is tied to the source in an isolated p-well (deep n-well at VDDA),
+* because body effect would add 0.1 V to Y and leave no swing at slow_cold.
+* L=1 lowers the lvt threshold further. The kit's p-well diode model stalls the
+* transient (its series resistance is a few pico-ohms), so the well junction is
+* entered as its capacitance at the operating bias (about 200 um2 and 60 um).
+XMsf VDDA Y PA_OUT PA_OUT sky130_fd_pr__nfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Cw_pwell PA_OUT VDDA 70f
+XMsink PA_OUT VBN_PA VSSA VSSA sky130_fd_pr__nfet_01v8 W=30 L=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+
+* feedback, 20 kOhm and 80 fF
+* Cf leaves 62 degrees of phase margin at slow_cold, the worst corner here.
+XRf PA_OUT IN VSSA sky130_fd_pr__res_high_po w=0.35 l=20.5
+XCf PA_OUT IN sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32
+
+.ends preamp

@@ -1,0 +1,1 @@
+"""dobtoa measurement code."""

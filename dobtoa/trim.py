@@ -1,0 +1,198 @@
+"""Trim search bench: effective threshold of one mismatch sample before and after trim."""
+
+import os
+import pathlib
+import sys
+
+from dobtoa.ngspice import Session, SimulationError, parse_values
+
+TARGET_FC = 2.0
+MID_CODE = 16
+LSB_GUESS_FC = 0.197
+CODES = range(32)
+
+DECK = """dobtoa trim search
+.include {header}
+.include {netlist}
+.include {root}/circuits/channel.spice
+
+.param qpad=2f code=16
+.param b4={{floor(code/16)}} b3={{floor(code/8)-2*floor(code/16)}} b2={{floor(code/4)-2*floor(code/8)}}
+.param b1={{floor(code/2)-2*floor(code/4)}} b0={{code-2*floor(code/2)}}
+
+* supplies
+Vsup vsup 0 {{vdd}}
+Vdda vsup vdda 0
+Vref_sup vref_sup 0 {{vdd}}
+
+* bench reference: kit PMOS mirror on its own supply
+Iref_set refd 0 10u
+XPr1 refd refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPr2 iref refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* enables high, trim code from parameters, through 200 ohm
+Ven en_src 0 {{vdd}}
+Ren1 en_src en_bias 200
+Ren2 en_src en_pa 200
+Ren3 en_src en_disc 200
+Ren4 en_src hit_en 200
+Vt4 t4 0 {{b4*vdd}}
+Vt3 t3 0 {{b3*vdd}}
+Vt2 t2 0 {{b2*vdd}}
+Vt1 t1 0 {{b1*vdd}}
+Vt0 t0 0 {{b0*vdd}}
+Rt4 t4 trim4 200
+Rt3 t3 trim3 200
+Rt2 t2 trim2 200
+Rt1 t1 trim1 200
+Rt0 t0 trim0 200
+Rcal_lvl 0 vcal 100
+Rcal_en 0 cal_en 200
+Rcal 0 cal 200
+
+* pad: 4 pF and a 500 ps drift current leaving IN at 5 ns
+Cpad in 0 4p
+Ipad in 0 pwl(0 0 5n 0 5.05n {{2*qpad/550p}} 5.55n 0)
+
+Xch in hit iref en_bias en_pa en_disc hit_en trim4 trim3 trim2 trim1 trim0
++ cal cal_en vcal vdda 0 channel
+.end
+"""
+
+
+def bisect_threshold(hits_at, low, high, steps):
+    """Smallest charge that gives a hit, by bisection between low and high (fC)."""
+    if hits_at(low):
+        return low
+    if not hits_at(high):
+        raise ValueError(f"no hit at {high} fC, the threshold is above the search window")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if hits_at(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def trim_search(threshold_at, target=TARGET_FC, mid=MID_CODE, lsb=LSB_GUESS_FC, codes=CODES, rounds=4):
+    """Pick the code whose threshold lies closest to target; the threshold rises with the code."""
+    measured = {}
+
+    def measure(code):
+        if code not in measured:
+            measured[code] = threshold_at(code)
+        return measured[code]
+
+    code = mid
+    for _ in range(rounds):
+        threshold = measure(code)
+        others = [c for c in measured if c != code]
+        if others:
+            other = min(others, key=lambda c: abs(c - code))
+            slope = (threshold - measured[other]) / (code - other)
+            if slope <= 0:
+                slope = lsb
+        else:
+            slope = lsb
+        step = round((target - threshold) / slope)
+        candidate = min(max(code + step, codes[0]), codes[-1])
+        if candidate == code or candidate in measured:
+            break
+        code = candidate
+
+    best = min(measured, key=lambda c: abs(measured[c] - target))
+    neighbour = best + 1 if measured[best] < target else best - 1
+    if neighbour in codes and neighbour not in measured:
+        measure(neighbour)
+        best = min(measured, key=lambda c: abs(measured[c] - target))
+    return best, measured[best], measure(mid), measured
+
+
+class ChannelThreshold:
+    """Effective threshold of the channel in one ngspice session."""
+
+    def __init__(self, session, vdd):
+        self.session = session
+        self.vdd = vdd
+        self.transients = 0
+        self.results = {}
+
+    def hits_at(self, charge_fc, code):
+        key = (round(charge_fc, 6), code)
+        if key not in self.results:
+            self.results[key] = self._simulate(charge_fc, code)
+        return self.results[key]
+
+    def _simulate(self, charge_fc, code):
+        self.transients += 1
+        text = self.session.command(
+            f"alterparam qpad={charge_fc:.6f}f",
+            f"alterparam code={code}",
+            "reset",
+            "tran 100p 20n",
+            "meas tran before max v(hit) from=0 to=4.9n",
+            "meas tran after max v(hit) from=5.2n to=20n",
+            "print before after",
+            "destroy all")
+        values = parse_values(text, ["before", "after"])
+        if values["before"] > 0.5 * self.vdd:
+            # HIT already high at the baseline: the threshold lies at or below zero charge
+            return True
+        return values["after"] > 0.5 * self.vdd
+
+    def threshold_at(self, code, guess=TARGET_FC, width=0.6, steps=5):
+        low, high = max(guess - width, 0.0), guess + width
+        for _ in range(4):
+            low_hits = self.hits_at(low, code) if low > 0 else False
+            high_hits = self.hits_at(high, code)
+            if low_hits:
+                high, low = low, max(low - 2 * width, 0.0)
+            elif not high_hits:
+                low, high = high, high + 2 * width
+            else:
+                break
+        return bisect_threshold(lambda q: self.hits_at(q, code), low, high, steps)
+
+
+def main():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"trim: missing {' '.join(missing)}")
+    root = pathlib.Path.cwd()
+    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = workdir / "trim.sp"
+    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"],
+                                netlist=os.environ["SIGNOFF_NETLIST"], root=root))
+
+    # search one sample in one session, so its mismatch draw stays fixed
+    print(f"trim: sample {os.environ.get('SIGNOFF_SEED', '?')} at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
+    try:
+        with Session(str(deck), cwd=workdir) as session:
+            channel = ChannelThreshold(session, vdd)
+            estimates = {}
+
+            def threshold_at(code):
+                guess = estimates.get(code, TARGET_FC)
+                value = channel.threshold_at(code, guess=guess)
+                print(f"trim: code {code} threshold {value:.3f} fC", flush=True)
+                for other in CODES:
+                    estimates.setdefault(other, value + LSB_GUESS_FC * (other - code))
+                return value
+
+            code, threshold, untrimmed, measured = trim_search(threshold_at)
+            (workdir / "ngspice.log").write_text("".join(session.log))
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"trim: {error}")
+
+    print(f"trim_code = {code}")
+    print(f"trimmed_fc = {threshold:.4f}")
+    print(f"untrimmed_fc = {untrimmed:.4f}")
+    print(f"threshold_error_fc = {abs(threshold - TARGET_FC):.4f}")
+    print(f"transients = {channel.transients}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,144 @@
+Design review of the channel plan
+=================================
+
+The plan was reviewed before design work by reading and hand calculation, and the
+findings below were fixed in the plan before any circuit was drawn. Each row gives
+the failing case, its severity, the fix, the run that covers it and what that run
+shows on the current circuit. Figures in the last column name their bench and corner
+and are schematic figures unless they say otherwise. DR15 came from a second reading
+of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - DR1
+     - A MIM drawn at 60 fF is only 51.6 fF at the low-capacitance corner, which
+       gives 97.5 fC at fast_hot, under the 100 fC injector range.
+     - serious
+     - MIM drawn at about 65 fF (60 fF at the low-capacitance corner). The 1 fC
+       level is VCAL = 1 fC / C_drawn.
+     - injector bench, rows injector_range and injector_low at every corner
+     - RESULT_DR1
+   * - DR2
+     - With a regular nfet input the preamp baseline is 0.70 to 0.76 V at
+       slow_cold, and a regular PMOS pair in disc_front then leaves its tail no
+       headroom at 1.71 V, so the channel gives no hits.
+     - serious
+     - lvt input device and lvt PMOS pair in disc_front.
+     - frontend bench prints the disc_front tail headroom; row main_corners
+     - RESULT_DR2
+   * - DR3
+     - With a regular input device and follower the high-impedance node sits at
+       1.36 to 1.48 V at slow_cold, so the positive swing is 0.02 to 0.14 V and
+       the time over threshold at 100 fC grows to about 37 ns.
+     - serious
+     - lvt input and long-L lvt follower, at least 0.25 V of swing at slow_cold,
+       bleed source so the PMOS load keeps a small Vdsat.
+     - frontend bench (cascode node, load headroom); tot bench, rows tot_100fc
+       and tot_monotonic
+     - RESULT_DR3
+   * - DR4
+     - A linear loop model of the planned 0.8 ns rise gives 41 degrees of phase
+       margin at fast_hot, under 45 degrees.
+     - serious
+     - Cf sized for 60 degrees at fast_hot, DAC step taken from the new gain.
+     - loop bench, row preamp_phase_margin at every corner
+     - RESULT_DR4
+   * - DR5
+     - A plain diode replica runs at 0.5 to 0.7 V of Vds against 0.25 V for the
+       input device, a 1 to 4 fC threshold error that can put VREF under the
+       baseline at code 16.
+     - serious
+     - Cascoded-diode replica whose cascode shares the preamp cascode bias.
+     - trim bench (threshold_trimmed); channel bench holds two hits at code 16
+     - RESULT_DR5
+   * - DR6
+     - A bench reference fed from VDDA adds its own 10 uA to the power-down
+       reading, against 2 uA.
+     - serious
+     - Bench reference on its own supply, channel current through a 0 V source
+       at VDDA alone.
+     - power bench, row powerdown_current
+     - RESULT_DR6
+   * - DR7
+     - In power-down the mirror-loaded output of the last stage floats near mid
+       supply, and the inverter behind it draws 30 to 45 uA at fast_hot. An
+       operating point that falls back to a transient hides it.
+     - serious
+     - Every node that drives a CMOS gate is clamped in power-down. The power
+       bench reads the current from a transient and prints the first inverter
+       input.
+     - power bench, row powerdown_current and the printed node voltage
+     - RESULT_DR7
+   * - DR8
+     - The trim span and step bars leave an LSB window of 0.1935 to 0.200 fC, and
+       a gain off by 30 % moves the LSB out of it.
+     - serious
+     - Rth x Iunit set last from the simulated gain, and the dac bench divides
+       VREF - Vbase by the gain measured in the same run.
+     - dac bench, rows trim_span and trim_step
+     - RESULT_DR8
+   * - DR9
+     - The trim bench needs 14 to 19 transients a sample, and a fault aimed at
+       threshold_trimmed would push CI past 30 minutes.
+     - moderate
+     - About 16 transients a sample from a secant search on measured
+       thresholds, and faults aimed at rows of 3 runs or fewer.
+     - CPU time of each bench, the whole CI time
+     - RESULT_DR9
+   * - DR10
+     - The noise budget left out the PMOS load, which brings the noise to 0.32
+       to 0.35 fC at 70 C before the follower and bias lines.
+     - moderate
+     - Budget per contributor, bleed source, 0.7 mA in the input device.
+     - frontend bench at -20, 27 and 70 C, rows noise and jitter_10fc
+     - RESULT_DR10
+   * - DR11
+     - disc_front at 0.2 mA cannot reach a gain of 6 at 1 GHz with 35 to 45 fF
+       on each output.
+     - moderate
+     - disc_front budgeted at 0.4 mA.
+     - frontend and channel benches, power bench
+     - RESULT_DR11
+   * - DR12
+     - The threshold in charge does not track the transimpedance, so the code-16
+       threshold moves from about 1.8 to 2.7 fC over the corners.
+     - moderate
+     - No tracking claim. The trim range covers mismatch plus corner spread and
+       the search runs at each corner.
+     - trim bench at 3 corners, stretch rows trim_step_corners and
+       trim_span_corners
+     - RESULT_DR12
+   * - DR13
+     - The offset table left out the current-ratio errors and the stage-2
+       offset and used too small a PMOS pair, so the spread before trim is
+       about 0.7 fC, not 0.5 fC.
+     - minor
+     - Error table corrected, at least 40 um2 per side in the pair.
+     - trim bench, stretch row threshold_spread_untrimmed
+     - RESULT_DR13
+   * - DR14
+     - At slow_cold the preamp saturates above 30 to 45 fC, so a linear model
+       is wrong at its 50 fC point.
+     - minor
+     - The model handles saturation.
+     - model bench, row model_agreement (model not built yet)
+     - not built yet
+   * - DR15
+     - Hits that leave the channel before it has settled are counted by neither
+       wake-up row when every wrong hit has an injection behind it, and a false
+       second edge after one injection is not counted either.
+     - serious
+     - At most one HIT edge is matched to each injection, inside a stated
+       window. Every other edge, and every matched edge whose arrival or width
+       misses the settled values, counts as spurious.
+     - wakeup bench, rows wakeup_first_hit and wakeup_spurious; tests of the
+       matching code
+     - RESULT_DR15
