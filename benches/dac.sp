@@ -84,6 +84,8 @@ repeat 32
   end
   if $code eq 16
     set vdiff_16 = $&vdiff
+    let replica = v(xch.xdac.vbase) - v(xch.pa_out)
+    set replica_16 = $&replica
   end
   if $code eq 31
     set vdiff_31 = $&vdiff
@@ -111,9 +113,11 @@ let gain_mv_fc = gain_v_fc*1e3
 let span_fc = ($vdiff_31 - $vdiff_0)/gain_v_fc
 let step_fc = $step_max/gain_v_fc
 let vref_minus_base_16_mv = $vdiff_16*1e3
+let replica_offset_mv = $replica_16*1e3
 echo "span_fc = $&span_fc"
 echo "step_fc = $&step_fc"
 echo "gain_mv_fc = $&gain_mv_fc"
 echo "vref_minus_base_16_mv = $&vref_minus_base_16_mv"
+echo "replica_offset_mv = $&replica_offset_mv"
 .endc
 .end

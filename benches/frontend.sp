@@ -50,6 +50,9 @@ let baseline_v = v(xch.pa_out)
 let cascode_v = v(xch.xpa.y)
 let load_headroom_v = v(vdda) - v(xch.xpa.y) - @m.xch.xpa.xmload.msky130_fd_pr__pfet_01v8[vdsat]
 let tail_headroom_v = v(vdda) - v(xch.xdf.tail) - @m.xch.xdf.xt1.msky130_fd_pr__pfet_01v8[vdsat]
+let fold_headroom_v = v(xch.xdf.xp) - @m.xch.xdf.xsp.msky130_fd_pr__nfet_01v8[vdsat]
+let tail2_headroom_v = v(xch.xdb.tail2) - @m.xch.xdb.xt2.msky130_fd_pr__nfet_01v8[vdsat]
+let tail3_headroom_v = v(xch.xdb.tail3) - @m.xch.xdb.xt3.msky130_fd_pr__nfet_01v8[vdsat]
 
 * output noise between PA_OUT and VREF
 echo "running .noise, 1 kHz to 10 GHz"
@@ -93,6 +96,9 @@ let baseline_v = op1.baseline_v
 let cascode_v = op1.cascode_v
 let load_headroom_v = op1.load_headroom_v
 let tail_headroom_v = op1.tail_headroom_v
+let fold_headroom_v = op1.fold_headroom_v
+let tail2_headroom_v = op1.tail2_headroom_v
+let tail3_headroom_v = op1.tail3_headroom_v
 echo "noise_fc = $&noise_fc"
 echo "rise_ns = $&rise_ns"
 echo "jitter_10fc_ps = $&jitter_10fc_ps"
@@ -102,6 +108,9 @@ echo "baseline_v = $&baseline_v"
 echo "cascode_v = $&cascode_v"
 echo "load_headroom_v = $&load_headroom_v"
 echo "tail_headroom_v = $&tail_headroom_v"
+echo "fold_headroom_v = $&fold_headroom_v"
+echo "tail2_headroom_v = $&tail2_headroom_v"
+echo "tail3_headroom_v = $&tail3_headroom_v"
 echo "rf_noise_uv = $&rf_noise_uv"
 .endc
 .end

@@ -1,27 +1,47 @@
 * Discriminator first stage
 .subckt disc_front INP INN OUTP OUTN VBP_DISC VDDA VSSA
 
-* tail, 0.40 mA
-* Sized at 47 reference units, because the tail runs at 0.4 to 1.0 V of Vsd,
-* well below the reference diode, and loses about 20 % of its current there.
-XT1 TAIL VBP_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 W=47 L=1 ad=13.63 as=13.63 pd=94.58 ps=94.58
-XT2 TAIL VBP_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 W=47 L=1 ad=13.63 as=13.63 pd=94.58 ps=94.58
-XT3 TAIL VBP_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 W=47 L=1 ad=13.63 as=13.63 pd=94.58 ps=94.58
-XT4 TAIL VBP_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 W=47 L=1 ad=13.63 as=13.63 pd=94.58 ps=94.58
+* tail, 0.35 mA
+* The tail runs at 0.4 to 1.0 V of Vsd, well below the reference diode, and
+* gives about 85 % of its unit ratio there.
+XT1 TAIL VBP_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 W=42 L=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XT2 TAIL VBP_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 W=42 L=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XT3 TAIL VBP_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 W=42 L=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XT4 TAIL VBP_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 W=42 L=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
 
-* input quad, common centroid A B / B A, 40.6 um2 per side
-* Minimum L and a wide pair keep Vsg near 0.62 V at slow_cold, so the
-* tail keeps its Vsd above Vdsat with the inputs at 0.71 V and VDDA at 1.71 V.
-* The n-well is tied to the tail to remove the body effect.
-XA1 OUTN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=58 L=0.35 ad=16.82 as=16.82 pd=116.58 ps=116.58
-XB1 OUTP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=58 L=0.35 ad=16.82 as=16.82 pd=116.58 ps=116.58
-XB2 OUTP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=58 L=0.35 ad=16.82 as=16.82 pd=116.58 ps=116.58
-XA2 OUTN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=58 L=0.35 ad=16.82 as=16.82 pd=116.58 ps=116.58
+* tail bypass, about 1 pF
+* Holding the tail at AC ground stops a pulse on INP from lifting the tail and
+* kicking VREF through the INN gates. It lowers the effective threshold by about
+* 0.07 fC and costs the preamp about 5 degrees of phase margin.
+XCT VSSA TAIL VSSA VSSA sky130_fd_pr__nfet_01v8 W=25 L=5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
-* loads, 3.2 kOhm
-* The output level (0.64 V typical) is a compromise. A lower level starves the
-* pair's Vsd at fast_hot, and a higher one leaves the stage-2 tail no headroom
-* at slow_cold.
-XRP OUTP VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=12.7
-XRN OUTN VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=12.7
+* input quad, common centroid A B / B A, 40 um2 per side
+* The n-well is tied to the tail to remove the body effect. Two fingers with
+* a shared drain halve the junction on the folding node.
+XA1 XN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=57.2 L=0.35 nf=2 ad=8.294 as=16.588 pd=57.78 ps=115.56
+XB1 XP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=57.2 L=0.35 nf=2 ad=8.294 as=16.588 pd=57.78 ps=115.56
+XB2 XP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=57.2 L=0.35 nf=2 ad=8.294 as=16.588 pd=57.78 ps=115.56
+XA2 XN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=57.2 L=0.35 nf=2 ad=8.294 as=16.588 pd=57.78 ps=115.56
+
+* sink and cascode bias, 10 uA
+* The cascode gate sits 0.2 V above the sink gate, so the folding node stays
+* near 0.35 V and the sinks keep out of triode at slow_cold.
+XBP VC VBP_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRC VC NB VSSA sky130_fd_pr__res_high_po w=0.35 l=21
+XBN NB NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* folding sinks, 24 units of 2 um fingers
+* Each sink carries half the tail plus about 55 uA for its cascode. Fingers as
+* wide as the diode keep the ratio, and with it the output level, over corners.
+XSP XP NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=48 L=1 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
+XSN XN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=48 L=1 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
+
+* cascodes
+* A small lvt device keeps the output capacitance low.
+XCP OUTP VC XP VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCN OUTN VC XN VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* loads, 5.8 kOhm to VDDA
+XRP OUTP VDDA VSSA sky130_fd_pr__res_high_po w=0.69 l=11
+XRN OUTN VDDA VSSA sky130_fd_pr__res_high_po w=0.69 l=11
 .ends disc_front

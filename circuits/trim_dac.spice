@@ -59,8 +59,9 @@ XMup10 PU PU VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 p
 XMup11 PU PU VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * threshold resistor and filter
-* Rth x Iunit is 1.34 mV, a step of 0.197 fC at the typical gain.
-XRth VREF VBASE VSSA sky130_fd_pr__res_high_po w=1.41 l=6
+* Rth x Iunit is about 1.38 mV, a step of 0.197 fC at the typical gain of
+* 6.97 mV/fC. It is set last, after every change that moves the gain.
+XRth VREF VBASE VSSA sky130_fd_pr__res_high_po w=1.41 l=6.2
 XCref VREF VSSA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * offset sink, 5.4 LSB

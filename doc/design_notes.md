@@ -33,3 +33,126 @@ With separate low and high thresholds on the clock's adc_bridge, each rising edg
 through an unknown state, and 0 to X and X to 1 are both positive edges in Verilog, so the
 sequencer counted two cycles per clock and armed after 0.54 us instead of 1.06 us. The
 bridge now has one threshold at half the supply.
+
+## Bleed current short by a quarter
+The bleed mirror first gave 0.37 mA instead of 0.5 mA. Its W = 1.2 um reference diode lost
+current to narrow-width effects in a 1:50 ratio. The bleed device was widened to W = 80 um
+against the same reference.
+
+## No positive swing at slow_cold
+The preamplifier's high-impedance node sat at 1.40 V at slow_cold, which left the load
+0.18 V of swing. Body effect added about 0.1 V to the follower's Vgs. The follower body is
+now tied to its source (an isolated p-well in deep n-well in the layout), the input device
+is W = 150 um and the load Vdsat is 0.11 V. The load now has 0.27 V of headroom at
+slow_cold and -20 C (frontend bench).
+
+## Kit p-well diode model slowed every transient
+The kit's p-well to deep n-well diode model has a series resistance of a few pico-ohms,
+which made transients 15 times slower and caused time-step aborts. The follower's well
+junction is entered as its capacitance at the operating bias, in the same way as the wire
+loads.
+
+## Rise time near the limit
+With single-finger junction areas and a large load drain the rise was 0.90 ns. Multi-finger
+drain areas and a load at L = 0.25 um bring it to 0.82 ns at typical and 27 C.
+
+## Replica baseline 0.5 fC off
+The first cascoded-diode replica had its cascode drain at 0.64 V against 1.22 V in the
+preamplifier, and Vbase sat 0.5 fC away from the baseline. The replica is now a 1/8 copy of
+the whole preamplifier branch, load and follower included, whose follower closes the diode
+loop. Vbase lies within 0.9 mV of the baseline at every corner.
+
+## DAC ratios off by 10 to 20 %
+Narrow unit and sink devices gave ratio errors of 10 to 20 %. The unit gate line is now
+made by 12 separate unit devices, and the offset sink is two NMOS units in series, which
+gives 5.4 LSB instead of 5.5.
+
+## VREF under Vbase at slow_cold
+Regular NMOS steering switches starved with VREF near 0.7 V at slow_cold. They are lvt
+devices now.
+
+## Slow preamplifier wake-up
+Regular line switches barely conducted at mid-rail at slow_cold, and VCAS dipped when
+EN_DISC connected the discriminator line. The switches are lvt, the filter resistors are
+50 kOhm, and VCAS is mirrored from the load diode. VREF - PA_OUT settles within 0.3 mV
+0.85 us after EN_PA at slow_cold, which sets the sequencer counts.
+
+## dac bench looped without end
+A loop vector was lost when ngspice changed plots. The bench now uses `repeat 32`.
+
+## First discriminator too slow
+The first discriminator, a resistor-loaded PMOS pair in every stage, gave a gain of only
+2.2 to 3.5 at 1 GHz in disc_front. Its dynamic threshold lay far above the static one, at
+3.74 fC for code 16 at fast_hot against 2.32 fC from VREF, so the 4 fC calibration pulse
+(3.45 fC at fast_hot, where the MIM is low) gave no hit and main_corners failed there. A
+resistor-loaded PMOS stage has its gain capped by its low output level. disc_front is now a
+folded cascode with small lvt cascodes and 5.8 kOhm loads to VDDA (gain 5.0 to 8.1 at
+1 GHz), and stages 2 and 3 have NMOS inputs. The code-16 threshold is now 2.24 to 2.36 fC
+(trim bench, nominal). The entries below up to the channel bench abort belong to that
+first discriminator, except where they name the new one.
+
+## disc_front pair without headroom at L = 0.5 um
+At slow_cold an L = 0.5 um lvt pair needs 0.77 V of Vsg, which left the tail 0.23 V of Vsd
+against a Vdsat of 0.23 V. The pair is L = 0.35 um.
+
+## Discriminator tails short of current
+The tails ran at a lower Vsd than their reference diode and carried 15 to 20 % too little
+current. Their widths were raised by the same ratio.
+
+## Hysteresis switches off at slow_cold
+The regular NMOS hysteresis switches had 0.97 V of Vgs at a source near 0.74 V, and their
+common node rose to 1.62 V. They are lvt devices now.
+
+## Trip point 5 mV off centre
+A regular W = 1 um NMOS in the full-swing stage needed its input near 0.85 V, and stage 3
+had too little gain to get there. An lvt device at half the mirror size, loaded by two
+reference units, centres the trip points at about +/-1.5 mV.
+
+## Small pulses missed at fast_hot
+A 32 mV pulse gave no hit at fast_hot because stage 3 was too slow. Its tail went from 40
+to 80 uA and its load from 10 to 20 uA.
+
+## Channel bench aborted at the calibration edge
+With a 20 ps print step the channel bench stopped with a time step too small at 150 ns,
+where the calibration strobe starts. A 50 ps print step lets ngspice choose its own steps
+at the edge, and the run takes 12 s instead of 65 s.
+
+## Symmetric hysteresis raised the rising threshold
+Hysteresis steered into both sides moved the rising trip about 0.2 fC above VREF. It is
+one-sided now: 5 uA is pulled from INN only while a hit is high, so the rising threshold
+stays at VREF and the falling one lies about 3 mV below it.
+
+## Folding sinks in triode
+In the first folded stage the folding node sat at 0.19 V at slow_cold and the sinks left
+saturation. The cascode gate now sits 0.2 V above the sink gate.
+
+## Stage-1 output level spread over corners
+A narrow reference diode gave a sink ratio between 23 and 28, and the stage-1 output level
+moved from 0.93 to 1.53 V over the corners. Sinks of 2 um fingers, matching the diode,
+hold the ratio.
+
+## Trip offset from the full-swing stage
+A wider full-swing PMOS (W = 6 um) gave a -2.3 mV trip offset at fast_hot, and a resistor
+from O to D3 gave -3.9 mV by turning the hysteresis switch partly on at rest. Both were
+taken out.
+
+## Kickback onto VREF
+The pulse coupled through the pair's INN gates and moved VREF by 0.6 mV at its peak, about
+0.07 fC. A 1 pF MOS capacitor holds the tail at AC ground. It costs about 5 degrees of
+preamplifier phase margin (58 degrees at slow_cold) and 5 to 8 % of jitter.
+
+## Spurious first hit at slow_cold after wake-up
+The stage sinks drew their gate charge from VBN_DISC, which is the bias reference diode
+behind a switch, and pulled VBN_PA, the DAC and VREF off for about 0.3 us after EN_DISC. The
+first hit at slow_cold came out 17 % too wide. disc_back now has a local diode fed from
+VBP_DISC, and VBN_DISC is unused.
+
+## Chatter on a slow ramp was a time-step artifact
+A slow-ramp run with a 1 ns maximum time step showed chatter at slow_cold. With 100 ps
+and 50 ps steps the ramp gives exactly two edges.
+
+## Trim span short after the discriminator change
+The new discriminator loads PA_OUT differently, and the typical gain rose by about 2.5 %.
+The trim span fell to 5.95 fC against 6.0 and the step to 0.192 fC. Rth was lengthened
+from l = 6.0 to 6.2 um, which gives a step of 0.1975 fC and a span of 6.12 fC at typical
+(dac bench).
