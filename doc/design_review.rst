@@ -25,7 +25,7 @@ of the plan and the specification.
      - MIM drawn at about 65 fF (60 fF at the low-capacitance corner). The 1 fC
        level is VCAL = 1 fC / C_drawn.
      - injector bench, rows injector_range and injector_low at every corner
-     - RESULT_DR1
+     - 105.7 fC at fast_hot, 1.152 fC at the 1 fC level at slow_cold (injector, schematic)
    * - DR2
      - With a regular nfet input the preamp baseline is 0.70 to 0.76 V at
        slow_cold, and a regular PMOS pair in disc_front then leaves its tail no
@@ -33,7 +33,7 @@ of the plan and the specification.
      - serious
      - lvt input device and lvt PMOS pair in disc_front.
      - frontend bench prints the disc_front tail headroom; row main_corners
-     - RESULT_DR2
+     - disc_front tail 0.21 V above Vdsat at slow_cold, -20 C (frontend); 2 hits at every corner (channel)
    * - DR3
      - With a regular input device and follower the high-impedance node sits at
        1.36 to 1.48 V at slow_cold, so the positive swing is 0.02 to 0.14 V and
@@ -43,14 +43,14 @@ of the plan and the specification.
        bleed source so the PMOS load keeps a small Vdsat.
      - frontend bench (cascode node, load headroom); tot bench, rows tot_100fc
        and tot_monotonic
-     - RESULT_DR3
+     - cascode node 1.34 V and load 0.28 V above Vdsat at slow_cold, -20 C (frontend); 15.2 ns at 100 fC, monotonic (tot)
    * - DR4
      - A linear loop model of the planned 0.8 ns rise gives 41 degrees of phase
        margin at fast_hot, under 45 degrees.
      - serious
      - Cf sized for 60 degrees at fast_hot, DAC step taken from the new gain.
      - loop bench, row preamp_phase_margin at every corner
-     - RESULT_DR4
+     - 58.2 deg at slow_cold, 69.3 typical, 110.6 fast_hot (loop). The worst corner is slow_cold, not fast_hot as the plan expected
    * - DR5
      - A plain diode replica runs at 0.5 to 0.7 V of Vds against 0.25 V for the
        input device, a 1 to 4 fC threshold error that can put VREF under the
@@ -58,7 +58,7 @@ of the plan and the specification.
      - serious
      - Cascoded-diode replica whose cascode shares the preamp cascode bias.
      - trim bench (threshold_trimmed); channel bench holds two hits at code 16
-     - RESULT_DR5
+     - Vbase 0.2 mV from the baseline at typical, 0.9 mV at slow_cold (dac); trimmed error at most 0.123 fC (trim); 2 hits at code 16 (channel)
    * - DR6
      - A bench reference fed from VDDA adds its own 10 uA to the power-down
        reading, against 2 uA.
@@ -66,7 +66,7 @@ of the plan and the specification.
      - Bench reference on its own supply, channel current through a 0 V source
        at VDDA alone.
      - power bench, row powerdown_current
-     - RESULT_DR6
+     - 1.07 uA at fast_hot with the reference on its own supply (power)
    * - DR7
      - In power-down the mirror-loaded output of the last stage floats near mid
        supply, and the inverter behind it draws 30 to 45 uA at fast_hot. An
@@ -76,7 +76,7 @@ of the plan and the specification.
        bench reads the current from a transient and prints the first inverter
        input.
      - power bench, row powerdown_current and the printed node voltage
-     - RESULT_DR7
+     - first inverter input at 0.001 V in power-down at fast_hot (power)
    * - DR8
      - The trim span and step bars leave an LSB window of 0.1935 to 0.200 fC, and
        a gain off by 30 % moves the LSB out of it.
@@ -84,7 +84,7 @@ of the plan and the specification.
      - Rth x Iunit set last from the simulated gain, and the dac bench divides
        VREF - Vbase by the gain measured in the same run.
      - dac bench, rows trim_span and trim_step
-     - RESULT_DR8
+     - step 0.1975 fC, span 6.12 fC at typical (dac). Rth was re-set once after the gain moved by 2.5 %
    * - DR9
      - The trim bench needs 14 to 19 transients a sample, and a fault aimed at
        threshold_trimmed would push CI past 30 minutes.
@@ -92,21 +92,21 @@ of the plan and the specification.
      - About 16 transients a sample from a secant search on measured
        thresholds, and faults aimed at rows of 3 runs or fewer.
      - CPU time of each bench, the whole CI time
-     - RESULT_DR9
+     - about 17 CPU s a sample with 21 transients; the whole signoff run takes 4.2 min on 8 cores (25 CPU min)
    * - DR10
      - The noise budget left out the PMOS load, which brings the noise to 0.32
        to 0.35 fC at 70 C before the follower and bias lines.
      - moderate
      - Budget per contributor, bleed source, 0.7 mA in the input device.
      - frontend bench at -20, 27 and 70 C, rows noise and jitter_10fc
-     - RESULT_DR10
+     - 0.224 fC worst, at fast_hot and 70 C; 23.0 ps worst jitter at 10 fC (frontend)
    * - DR11
      - disc_front at 0.2 mA cannot reach a gain of 6 at 1 GHz with 35 to 45 fF
        on each output.
      - moderate
      - disc_front budgeted at 0.4 mA.
      - frontend and channel benches, power bench
-     - RESULT_DR11
+     - disc_front is a folded cascode at 0.35 mA with a gain of 5.0 to 8.1 at 1 GHz; channel 1.77 mA at typical (power)
    * - DR12
      - The threshold in charge does not track the transimpedance, so the code-16
        threshold moves from about 1.8 to 2.7 fC over the corners.
@@ -115,7 +115,7 @@ of the plan and the specification.
        the search runs at each corner.
      - trim bench at 3 corners, stretch rows trim_step_corners and
        trim_span_corners
-     - RESULT_DR12
+     - code-16 threshold 2.24 to 2.36 fC nominal; trim step 0.2218 fC at fast_hot misses the stretch row (dac, trim)
    * - DR13
      - The offset table left out the current-ratio errors and the stage-2
        offset and used too small a PMOS pair, so the spread before trim is
@@ -123,7 +123,7 @@ of the plan and the specification.
      - minor
      - Error table corrected, at least 40 um2 per side in the pair.
      - trim bench, stretch row threshold_spread_untrimmed
-     - RESULT_DR13
+     - spread before trim 0.53 to 0.71 fC sigma over 16 samples (trim)
    * - DR14
      - At slow_cold the preamp saturates above 30 to 45 fC, so a linear model
        is wrong at its 50 fC point.
@@ -141,4 +141,4 @@ of the plan and the specification.
        misses the settled values, counts as spurious.
      - wakeup bench, rows wakeup_first_hit and wakeup_spurious; tests of the
        matching code
-     - RESULT_DR15
+     - 0 spurious hits and first correct hit at 1.35 us at every corner (wakeup). The case held: an early run that armed the channel 0.54 us after enable gave 9 spurious hits, the hits up to 1.35 us after enable arriving 0.1 to 0.4 ns early while VREF settled. The counts were then set from settling at slow_cold

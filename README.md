@@ -40,7 +40,38 @@ so the replica current never depends on the code.
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Bench | Source |
+|---|---|---|---|---|---|
+| Hits, 10 fC pad pulse and 4 fC calibration pulse | exactly 2 | 2 at every corner | all | channel | schematic |
+| Jitter estimate at 10 fC | at most 45 ps (stretch 25) | 23.0 ps | slow_cold, 70 C | frontend | schematic |
+| Jitter estimate at 4 fC | printed | 50.7 ps | worst of all | frontend | schematic |
+| Input-referred noise | at most 0.4 fC | 0.224 fC | fast_hot, 70 C | frontend | schematic |
+| Closed-loop rise time at 10 fC | at most 1.0 ns | 0.883 ns | slow_cold, 70 C | frontend | schematic |
+| Preamplifier phase margin | at least 45 deg | 58.2 deg | slow_cold | loop | schematic |
+| Threshold error after trim, 16 samples | at most 0.3 fC | 0.123 fC | fast_hot, sample 4 | trim | schematic |
+| Threshold spread before trim (sigma) | printed | 0.71 fC | fast_hot | trim | schematic |
+| Trim span | at least 6.0 fC | 6.12 fC | typical | dac | schematic |
+| Trim step | at most 0.2 fC | 0.1975 fC | typical | dac | schematic |
+| Trim step, every corner | stretch, at most 0.2 fC | 0.222 fC (missed) | fast_hot | dac | schematic |
+| Time over threshold at 100 fC | at most 20 ns | 15.2 ns | slow_cold | tot | schematic |
+| Time over threshold monotonic, 4 to 100 fC | rising | rising at every corner | all | tot | schematic |
+| Injected charge, level at the supply | at least 100 fC | 105.7 fC | fast_hot | injector | schematic |
+| Injected charge at the 1 fC level | 0.8 to 1.2 fC | 1.152 fC | slow_cold | injector | schematic |
+| Injected charge rise time | 0.5 to 1.5 ns | 0.72 to 1.23 ns | fast_hot, slow_cold | injector | schematic |
+| First correct hit after enable | at most 2 us | 1.352 us | fast_hot | wakeup | schematic |
+| Spurious hits from enable on | 0 | 0 at every corner | all | wakeup | schematic |
+| Power, enabled and idle | at most 7 mW | 3.18 mW (1.77 mA) | typical | power | schematic |
+| Power-down supply current | at most 2 uA | 1.07 uA | fast_hot | power | schematic |
+
+Every figure above comes from `signoff run signoff/channel.toml` on the schematic netlists
+with estimated wire loads. The core is not drawn yet, so no figure is from an extracted
+layout, although the specification holds jitter and noise on the extracted core. The
+Python model, the sequencer's own bench and reset test, the OpenROAD flow and the layouts
+are not built yet, and their rows stand in `signoff/pending`.
+
+At typical, a 10 fC pad pulse arrives at HIT 1.04 ns after the start of its drift current
+and gives 6.01 ns of time over threshold. A 4 fC calibration pulse arrives 1.79 ns after
+the strobe with 2.62 ns of time over threshold (channel bench, typical, schematic).
 
 ## Getting started
 
