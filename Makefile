@@ -5,7 +5,7 @@ BUILD := build
 CORNER ?= typical
 CONFIG := signoff/channel.toml
 
-.PHONY: all setup rtl channel test signoff bench clean
+.PHONY: all setup rtl channel test signoff bench plots clean
 
 all: rtl
 
@@ -37,6 +37,10 @@ test: setup rtl
 
 signoff: setup rtl
 	signoff run $(CONFIG)
+
+# doc/channel_typical.png from the channel bench
+plots: setup rtl
+	$(PYTHON) doc/plot_channel.py
 
 clean:
 	rm -rf $(BUILD)

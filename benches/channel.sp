@@ -5,15 +5,7 @@ dobtoa channel: one 10 fC pad pulse and one 4 fC calibration pulse
 .param qpad=10f tpad=50n
 .param qcal=4f tcal=150n
 
-* supplies, channel current through its own 0 V source
-Vsup vsup 0 {vdd}
-Vdda vsup vdda 0
-Vref_sup vref_sup 0 {vdd}
-
-* bench reference: kit PMOS mirror on its own supply
-Iref_set refd 0 10u
-XPr1 refd refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPr2 iref refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include $ROOT/benches/supplies.spice
 
 * static enables and trim code 16, through 200 ohm
 Ven en_src 0 {vdd}
@@ -45,8 +37,9 @@ Xch in hit iref en_bias en_pa en_disc hit_en trim4 trim3 trim2 trim1 trim0
 
 .control
 set num_threads=1
-save v(hit) v(in) i(vdda)
+save v(hit) v(in) v(xch.pa_out) v(xch.vref) i(vdda)
 tran 50p 250n
 wrdata hit.txt v(hit)
+wrdata front.txt v(xch.pa_out) v(xch.vref)
 .endc
 .end

@@ -3,15 +3,7 @@ dobtoa dac: threshold span and step of the trim DAC
 
 .param qpad=4f tpad=2n
 
-* supplies, channel on its own 0 V source
-Vsup vsup 0 {vdd}
-Vdda vsup vdda 0
-Vref_sup vref_sup 0 {vdd}
-
-* bench reference: kit PMOS mirror on its own supply
-Iref_set refd 0 10u
-XPr1 refd refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPr2 iref refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include $ROOT/benches/supplies.spice
 
 * enables high, injector idle
 Vhi hi_src 0 {vdd}

@@ -6,15 +6,7 @@ dobtoa injector: charge at the 1 fC level and at the supply, rise time
 .param vcal_low={1f/cdrawn} vcal_high={vdd}
 .param tlow=5n thigh=40n
 
-* supplies, channel on its own 0 V source
-Vsup vsup 0 {vdd}
-Vdda vsup vdda 0
-Vref_sup vref_sup 0 {vdd}
-
-* bench reference: kit PMOS mirror on its own supply
-Iref_set refd 0 10u
-XPr1 refd refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPr2 iref refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include $ROOT/benches/supplies.spice
 
 * enables high, trim code 16, channel's own injector idle
 Vhi hi_src 0 {vdd}

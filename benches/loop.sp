@@ -8,15 +8,7 @@ dobtoa loop: preamp loop gain around Rf and Cf, phase margin
 * ratio is T = Y12 (Y12 - Y21) / (Y11 Y22 - Y12^2), the loop gain seen at Rf
 * with the pad, the injector plate and the discriminator load in place.
 
-* supplies, channel on its own 0 V source
-Vsup vsup 0 {vdd}
-Vdda vsup vdda 0
-Vref_sup vref_sup 0 {vdd}
-
-* bench reference: kit PMOS mirror on its own supply
-Iref_set refd 0 10u
-XPr1 refd refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPr2 iref refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include $ROOT/benches/supplies.spice
 
 * enables high, trim code 16, injector idle
 Vhi hi_src 0 {vdd}

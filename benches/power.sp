@@ -1,15 +1,7 @@
 dobtoa power: idle and power-down supply current of the whole channel
 .include $ROOT/circuits/channel.spice
 
-* supplies, channel current through its own 0 V source
-Vsup vsup 0 {vdd}
-Vdda vsup vdda 0
-Vref_sup vref_sup 0 {vdd}
-
-* bench reference: kit PMOS mirror on its own supply
-Iref_set refd 0 10u
-XPr1 refd refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPr2 iref refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include $ROOT/benches/supplies.spice
 
 * enables high, then low at 1 us, HIT_EN one clock first
 Vhit_en hit_en_src 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)

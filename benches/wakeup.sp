@@ -3,15 +3,7 @@ dobtoa wake-up: whole channel with the sequencer in d_cosim, 4 fC every 100 ns
 
 .param cdrawn=65f qcal=4f
 
-* supplies, channel current through its own 0 V source
-Vsup vsup 0 {vdd}
-Vdda vsup vdda 0
-Vref_sup vref_sup 0 {vdd}
-
-* bench reference: kit PMOS mirror on its own supply
-Iref_set refd 0 10u
-XPr1 refd refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPr2 iref refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include $ROOT/benches/supplies.spice
 
 * 40 MHz clock, reset released at 40 ns, ENABLE at 100 ns
 Vclk clk_src 0 pulse(0 {vdd} 12.5n 100p 100p 12.4n 25n)

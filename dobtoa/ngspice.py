@@ -1,4 +1,4 @@
-"""Interactive ngspice session over a pipe."""
+"""Interactive ngspice process over a pipe."""
 
 import re
 import subprocess
@@ -23,7 +23,7 @@ def parse_values(text, names):
     return values
 
 
-class Session:
+class Simulator:
     """One ngspice process, so a mismatch sample keeps its draw across alterparam and reset."""
 
     def __init__(self, deck_path, cwd, timeout=600):

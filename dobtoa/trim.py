@@ -4,7 +4,7 @@ import os
 import pathlib
 import sys
 
-from dobtoa.ngspice import Session, SimulationError, parse_values
+from dobtoa.ngspice import SimulationError, Simulator, parse_values
 
 TARGET_FC = 2.0
 MID_CODE = 16
@@ -20,15 +20,7 @@ DECK = """dobtoa trim search
 .param b4={{floor(code/16)}} b3={{floor(code/8)-2*floor(code/16)}} b2={{floor(code/4)-2*floor(code/8)}}
 .param b1={{floor(code/2)-2*floor(code/4)}} b0={{code-2*floor(code/2)}}
 
-* supplies
-Vsup vsup 0 {{vdd}}
-Vdda vsup vdda 0
-Vref_sup vref_sup 0 {{vdd}}
-
-* bench reference: kit PMOS mirror on its own supply
-Iref_set refd 0 10u
-XPr1 refd refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPr2 iref refd vref_sup vref_sup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include {root}/benches/supplies.spice
 
 * enables high, trim code from parameters, through 200 ohm
 Ven en_src 0 {{vdd}}
@@ -110,10 +102,10 @@ def trim_search(threshold_at, target=TARGET_FC, mid=MID_CODE, lsb=LSB_GUESS_FC, 
 
 
 class ChannelThreshold:
-    """Effective threshold of the channel in one ngspice session."""
+    """Effective threshold of the channel in one ngspice process."""
 
-    def __init__(self, session, vdd):
-        self.session = session
+    def __init__(self, simulator, vdd):
+        self.simulator = simulator
         self.vdd = vdd
         self.transients = 0
         self.results = {}
@@ -126,7 +118,7 @@ class ChannelThreshold:
 
     def _simulate(self, charge_fc, code):
         self.transients += 1
-        text = self.session.command(
+        text = self.simulator.command(
             f"alterparam qpad={charge_fc:.6f}f",
             f"alterparam code={code}",
             "reset",
@@ -167,11 +159,11 @@ def main():
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"],
                                 netlist=os.environ["SIGNOFF_NETLIST"], root=root))
 
-    # search one sample in one session, so its mismatch draw stays fixed
+    # search one sample in one ngspice process, so its mismatch draw stays fixed
     print(f"trim: sample {os.environ.get('SIGNOFF_SEED', '?')} at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
     try:
-        with Session(str(deck), cwd=workdir) as session:
-            channel = ChannelThreshold(session, vdd)
+        with Simulator(str(deck), cwd=workdir) as simulator:
+            channel = ChannelThreshold(simulator, vdd)
             estimates = {}
 
             def threshold_at(code):
@@ -183,7 +175,7 @@ def main():
                 return value
 
             code, threshold, untrimmed, measured = trim_search(threshold_at)
-            (workdir / "ngspice.log").write_text("".join(session.log))
+            (workdir / "ngspice.log").write_text("".join(simulator.log))
     except (SimulationError, ValueError) as error:
         sys.exit(f"trim: {error}")
 

@@ -38,6 +38,24 @@ density and sits at the preamplifier baseline. The trim bits steer unit currents
 through Rth or straight into the replica, and a fixed sink of 5.5 units sets the offset,
 so the replica current never depends on the code.
 
+## Ports of `channel`
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA, VSSA | supply | 1.71 to 1.89 V analog supply and ground |
+| IN | analog in | pad input, its DC level is the preamplifier baseline |
+| IREF | analog in | 10 uA reference current sunk by the channel |
+| EN_BIAS, EN_PA, EN_DISC, HIT_EN | digital in | enables from the wake-up sequencer, active high |
+| TRIM4 to TRIM0 | digital in | threshold trim, code 16 gives about 2 fC before trim |
+| CAL, CAL_EN, VCAL | in | calibration strobe (rising edge injects), enable, and level; VCAL = Q / 65 fF |
+| HIT | digital out | rising edge is the time of arrival, width is the time over threshold |
+
+The wake-up sequencer (`rtl/wake_sequencer.sv`) takes CLK (40 MHz), RST_N and ENABLE. It
+raises EN_BIAS once ENABLE has passed its two-flop synchroniser, EN_PA 8 cycles later,
+EN_DISC 30 cycles after that and HIT_EN 13 cycles after that, so the channel is armed
+1.34 us after ENABLE (wakeup bench). On disable
+HIT_EN falls first and the other enables one cycle later.
+
 ## Results
 
 | Row | Limit | Worst figure | Where | Bench | Source |
@@ -73,6 +91,12 @@ At typical, a 10 fC pad pulse arrives at HIT 1.04 ns after the start of its drif
 and gives 6.01 ns of time over threshold. A 4 fC calibration pulse arrives 1.79 ns after
 the strobe with 2.62 ns of time over threshold (channel bench, typical, schematic).
 
+![PA_OUT, VREF and HIT at typical](doc/channel_typical.png)
+
+The plot shows the channel bench at typical on the schematic, made by `make plots`
+(`doc/plot_channel.py`). PA_OUT rises from its baseline, crosses VREF (trim code 16), and
+HIT stays high until PA_OUT falls below the lower threshold that the hysteresis sets.
+
 ## Getting started
 
 You need the tools of this machine's image on PATH: ngspice 45 (with d_cosim and Icarus
@@ -84,7 +108,8 @@ sign-off tool. Two commands do all the set-up and run the work:
 | `make channel` | installs the Python packages, compiles the sequencer, and runs the whole channel at the typical corner; it prints the hits, the time of arrival and the time over threshold of a 10 fC pad pulse and a 4 fC calibration pulse |
 | `make test` | installs the Python packages and runs the tests of the measurement code, the trim search and the bench scripts |
 
-`make bench BENCH=frontend CORNER=slow_cold` runs any bench at one corner.
+`make bench BENCH=frontend CORNER=slow_cold` runs any bench at one corner, and `make plots`
+redraws the plot above.
 
 ## Sign-off
 
@@ -107,6 +132,6 @@ reason.
 | `rtl/` | the wake-up sequencer and its d_cosim wrapper |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, its cases, and the planted faults |
-| `doc/` | design review, design notes, records of attempts |
+| `doc/` | design review, design notes, the plot and its script |
 
 Python packages come from `requirements.txt` (numpy, scipy, pytest, matplotlib).
