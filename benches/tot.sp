@@ -33,54 +33,14 @@ XLp hit_load hit vsup vsup sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 
 .control
 set num_threads=1
-save v(hit) v(vsup)
-let tots = vector(8)
-let hits = vector(8)
-let n = 0
+save v(hit)
 
-* run one transient per pad charge
-* A width is printed only for a single clean hit, so a missing, stuck or
-* chattering HIT leaves its row unmeasured instead of reading as 0 ns.
+* run one transient per pad charge and keep each HIT waveform for the post script
 foreach q 4 6 10 20 30 50 70 100
   alterparam qfc = $q
   reset
   tran 10p 60n
-  let half = v(vsup)[0] / 2
-  let high = v(hit) gt half
-  let last = length(high) - 1
-  let steps = high[1,last] - high[0,last - 1]
-  let rises = mean(steps gt 0.5) * last
-  let falls = mean(steps lt -0.5) * last
-  let width = 0
-  let clean = 0
-  if (rises > 0.5) & (rises < 1.5) & (falls > 0.5) & (falls < 1.5) & (high[0] < 0.5)
-    let clean = 1
-    meas tran hit_rise when v(hit)=$&half rise=1
-    meas tran hit_fall when v(hit)=$&half fall=1
-    let width = (hit_fall - hit_rise) * 1e9
-    echo "tot_{$q}fc_ns = $&width"
-  else
-    echo "charge $q fC: $&rises rising and $&falls falling HIT edges, no width"
-  end
-  let tots[n] = width
-  let hits[n] = clean
-  let n = n + 1
+  wrdata tot_{$q}.txt v(hit)
 end
-
-* check that the width rises at every step
-let monotonic = 1
-let k = 0
-while k < 8
-  if hits[k] < 0.5
-    let monotonic = 0
-  end
-  if k > 0
-    if tots[k] <= tots[k - 1]
-      let monotonic = 0
-    end
-  end
-  let k = k + 1
-end
-echo "monotonic = $&monotonic"
 .endc
 .end

@@ -12,6 +12,8 @@ CHANNEL_PAD_NS = 50.0
 CHANNEL_CAL_NS = 150.0
 HIT_WINDOW_NS = 20.0
 
+TOT_CHARGES_FC = (4, 6, 10, 20, 30, 50, 70, 100)
+
 WAKE_ENABLE_NS = 100.0
 WAKE_FIRST_CAL_NS = 150.0
 WAKE_PERIOD_NS = 100.0
@@ -47,6 +49,25 @@ def channel(folder, vdd):
             rise, fall = inside[0]
             print(f"toa_{name}_ns = {rise - start:.4f}")
             print(f"tot_{name}_ns = {fall - rise:.4f}")
+
+
+def tot(folder, vdd):
+    widths = []
+    for charge in TOT_CHARGES_FC:
+        t, vectors = read_table(folder / f"tot_{charge}.txt", ["hit"])
+        found = pulses(t * 1e9, vectors["hit"], 0.5 * vdd)
+
+        # a width counts only for one clean pulse, so a stuck or chattering HIT never reads as 0 ns
+        if len(found) == 1 and found[0][0] > t[0] * 1e9 and found[0][1] is not None:
+            rise, fall = found[0]
+            widths.append(fall - rise)
+            print(f"tot_{charge}fc_ns = {fall - rise:.4f}")
+        else:
+            widths.append(None)
+            print(f"post: {charge} fC gives {len(found)} HIT pulses, no clean width")
+    clean = all(width is not None for width in widths)
+    rising = clean and all(later > earlier for earlier, later in zip(widths, widths[1:]))
+    print(f"monotonic = {int(rising)}")
 
 
 def wakeup(folder, vdd):
@@ -86,7 +107,7 @@ def wakeup(folder, vdd):
 
 
 def main():
-    benches = {"channel": channel, "wakeup": wakeup}
+    benches = {"channel": channel, "tot": tot, "wakeup": wakeup}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: python3 -m dobtoa.posts {'|'.join(benches)}")
     try:

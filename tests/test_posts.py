@@ -8,7 +8,7 @@ from dobtoa import posts
 VDD = 1.8
 
 
-def write_hit(folder, edges, stop_ns, start_high=False):
+def write_hit(folder, edges, stop_ns, start_high=False, name="hit.txt"):
     """HIT as wrdata columns, 100 ps edges at the given (rise, fall) times in ns."""
     t = [0.0]
     v = [VDD if start_high else 0.0]
@@ -22,7 +22,7 @@ def write_hit(folder, edges, stop_ns, start_high=False):
     t.append(stop_ns)
     v.append(v[-1])
     table = np.column_stack([np.array(t) * 1e-9, v])
-    np.savetxt(folder / "hit.txt", table)
+    np.savetxt(folder / name, table)
 
 
 def run(bench, folder, capsys):
@@ -107,3 +107,41 @@ def test_wakeup_fails_when_hit_en_never_rises(tmp_path):
     np.savetxt(tmp_path / "hit_en.txt", np.array([[0.0, 0.0], [2.5e-6, 0.0]]))
     with pytest.raises(ValueError):
         posts.wakeup(tmp_path, VDD)
+
+
+def write_tot(folder, widths, extra=None):
+    """One HIT pulse per charge at 21 ns with the given widths; extra replaces one charge's edges."""
+    for charge, width in zip(posts.TOT_CHARGES_FC, widths):
+        edges = [(21.0, 21.0 + width)]
+        if extra and charge in extra:
+            edges = extra[charge]
+        write_hit(folder, edges, 60.0, name=f"tot_{charge}.txt")
+
+
+def test_tot_reads_widths_and_finds_them_rising(tmp_path, capsys):
+    widths = [2.5, 4.5, 6.0, 8.5, 9.8, 11.6, 12.7, 14.0]
+    write_tot(tmp_path, widths)
+    figures = run("tot", tmp_path, capsys)
+    assert figures["tot_100fc_ns"] == pytest.approx(14.0, abs=1e-6)
+    assert figures["tot_4fc_ns"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["monotonic"] == 1
+
+
+def test_tot_catches_a_step_that_falls(tmp_path, capsys):
+    write_tot(tmp_path, [2.5, 4.5, 6.0, 8.5, 9.8, 11.6, 11.5, 14.0])
+    assert run("tot", tmp_path, capsys)["monotonic"] == 0
+
+
+def test_tot_gives_no_width_for_a_chattering_or_stuck_hit(tmp_path, capsys):
+    widths = [2.5, 4.5, 6.0, 8.5, 9.8, 11.6, 12.7, 14.0]
+    write_tot(tmp_path, widths, extra={10: [(21.0, 23.0), (23.5, 27.0)], 100: [(21.0, None)]})
+    figures = run("tot", tmp_path, capsys)
+    assert "tot_10fc_ns" not in figures and "tot_100fc_ns" not in figures
+    assert figures["monotonic"] == 0
+
+
+def test_tot_fails_on_a_missing_charge(tmp_path):
+    write_tot(tmp_path, [2.5, 4.5, 6.0, 8.5, 9.8, 11.6, 12.7, 14.0])
+    (tmp_path / "tot_50.txt").unlink()
+    with pytest.raises(ValueError):
+        posts.tot(tmp_path, VDD)

@@ -128,7 +128,7 @@ reason.
 |---|---|
 | `circuits/` | one subcircuit per block, and `channel.spice`, which wires them |
 | `benches/` | plain ngspice decks, one per bench of the sign-off |
-| `dobtoa/` | Python: waveform measurements, the trim search, the bench post scripts |
+| `dobtoa/` | Python: waveform measurements, the trim search, the post scripts of the channel, tot and wakeup benches |
 | `rtl/` | the wake-up sequencer and its d_cosim wrapper |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, its cases, and the planted faults |
