@@ -7,24 +7,12 @@ dobtoa channel: one 10 fC pad pulse and one 4 fC calibration pulse
 
 .include $ROOT/benches/supplies.spice
 
-* static enables and trim code 16, through 200 ohm
-Ven en_src 0 {vdd}
-Ren1 en_src en_bias 200
-Ren2 en_src en_pa 200
-Ren3 en_src en_disc 200
-Ren4 en_src hit_en 200
-Vhi hi_src 0 {vdd}
-Vlo lo_src 0 0
-Rt4 hi_src trim4 200
-Rt3 lo_src trim3 200
-Rt2 lo_src trim2 200
-Rt1 lo_src trim1 200
-Rt0 lo_src trim0 200
+.include $ROOT/benches/pins.spice
 
 * calibration strobe and level
 Vcal_lvl vcal_src 0 {qcal/cdrawn}
 Rcal_lvl vcal_src vcal 100
-Rcal_en hi_src cal_en 200
+Rcal_en en_src cal_en 200
 Vcal cal_src 0 pulse(0 {vdd} {tcal} 100p 100p 20n 1u)
 Rcal cal_src cal 200
 

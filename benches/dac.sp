@@ -5,28 +5,12 @@ dobtoa dac: threshold span and step of the trim DAC
 
 .include $ROOT/benches/supplies.spice
 
-* enables high, injector idle
-Vhi hi_src 0 {vdd}
-Vlo lo_src 0 0
-Ren1 hi_src en_bias 200
-Ren2 hi_src en_pa 200
-Ren3 hi_src en_disc 200
-Ren4 hi_src hit_en 200
-Rcal lo_src cal 200
-Rcal_en lo_src cal_en 200
-Rvcal lo_src vcal 100
-
-* trim drivers, set by the code loop below
-Vt4 t4_src 0 0
-Vt3 t3_src 0 0
-Vt2 t2_src 0 0
-Vt1 t1_src 0 0
-Vt0 t0_src 0 0
-Rt4 t4_src trim4 200
-Rt3 t3_src trim3 200
-Rt2 t2_src trim2 200
-Rt1 t1_src trim1 200
-Rt0 t0_src trim0 200
+* static pins, injector idle
+* The code loop below sets the trim drivers.
+.include $ROOT/benches/pins.spice
+Rcal 0 cal 200
+Rcal_en 0 cal_en 200
+Rvcal 0 vcal 100
 
 * pad: 4 pF and a 4 fC drift pulse leaving IN
 Cpad in 0 4p

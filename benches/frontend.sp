@@ -8,21 +8,11 @@ dobtoa frontend: noise, rise time and jitter estimate at PA_OUT
 
 .include $ROOT/benches/supplies.spice
 
-* enables high, trim code 16, injector idle
-Vhi hi_src 0 {vdd}
-Vlo lo_src 0 0
-Ren1 hi_src en_bias 200
-Ren2 hi_src en_pa 200
-Ren3 hi_src en_disc 200
-Ren4 hi_src hit_en 200
-Rt4 hi_src trim4 200
-Rt3 lo_src trim3 200
-Rt2 lo_src trim2 200
-Rt1 lo_src trim1 200
-Rt0 lo_src trim0 200
-Rcal lo_src cal 200
-Rcal_en lo_src cal_en 200
-Rvcal lo_src vcal 100
+* static pins, injector idle
+.include $ROOT/benches/pins.spice
+Rcal 0 cal 200
+Rcal_en 0 cal_en 200
+Rvcal 0 vcal 100
 
 * pad: 4 pF and two drift pulses leaving IN, 10 fC then 4 fC
 * Each pulse rises in 10 ps and falls linearly to zero at 500 ps.

@@ -8,26 +8,16 @@ dobtoa injector: charge at the 1 fC level and at the supply, rise time
 
 .include $ROOT/benches/supplies.spice
 
-* enables high, trim code 16, channel's own injector idle
-Vhi hi_src 0 {vdd}
-Vlo lo_src 0 0
-Ren1 hi_src en_bias 200
-Ren2 hi_src en_pa 200
-Ren3 hi_src en_disc 200
-Ren4 hi_src hit_en 200
-Rt4 hi_src trim4 200
-Rt3 lo_src trim3 200
-Rt2 lo_src trim2 200
-Rt1 lo_src trim1 200
-Rt0 lo_src trim0 200
-Rcal_ch lo_src cal_ch 200
-Ren_ch lo_src cal_en_ch 200
-Rvcal_ch lo_src vcal_ch 1k
+* static pins, channel's own injector idle
+.include $ROOT/benches/pins.spice
+Rcal_ch 0 cal_ch 200
+Ren_ch 0 cal_en_ch 200
+Rvcal_ch 0 vcal_ch 1k
 
 * injector at the 1 fC level, fired first
 Vlvl_low lvl_low 0 {vcal_low}
 Rlvl_low lvl_low vcal_low 1k
-Rcal_en_low hi_src cal_en_low 50
+Rcal_en_low en_src cal_en_low 50
 Vcal_low cal_src_low 0 pulse(0 {vdd} {tlow} 100p 100p 100n 200n)
 Rcal_low cal_src_low cal_low 50
 Xinj_low cal_low cal_en_low vcal_low out_low vdda 0 injector
@@ -36,7 +26,7 @@ Vamm_low in out_low 0
 * injector at the supply, fired once the first pulse is over
 Vlvl_high lvl_high 0 {vcal_high}
 Rlvl_high lvl_high vcal_high 1k
-Rcal_en_high hi_src cal_en_high 50
+Rcal_en_high en_src cal_en_high 50
 Vcal_high cal_src_high 0 pulse(0 {vdd} {thigh} 100p 100p 100n 200n)
 Rcal_high cal_src_high cal_high 50
 Xinj_high cal_high cal_en_high vcal_high out_high vdda 0 injector

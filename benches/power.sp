@@ -12,16 +12,10 @@ Ren3 en_src en_disc 200
 Ren4 hit_en_src hit_en 200
 
 * trim code 16, calibration idle
-Vhi hi_src 0 {vdd}
-Vlo lo_src 0 0
-Rt4 hi_src trim4 200
-Rt3 lo_src trim3 200
-Rt2 lo_src trim2 200
-Rt1 lo_src trim1 200
-Rt0 lo_src trim0 200
-Rcal_lvl lo_src vcal 100
-Rcal_en lo_src cal_en 200
-Rcal lo_src cal 200
+.include $ROOT/benches/trim_code.spice
+Rcal_lvl 0 vcal 100
+Rcal_en 0 cal_en 200
+Rcal 0 cal 200
 
 * pad capacitance only
 Cpad in 0 4p

@@ -27,18 +27,13 @@ Ren3 en_disc_drv en_disc 200
 Ren4 hit_en_drv hit_en 200
 
 * trim code 16
-Vhi hi_src 0 {vdd}
-Vlo lo_src 0 0
-Rt4 hi_src trim4 200
-Rt3 lo_src trim3 200
-Rt2 lo_src trim2 200
-Rt1 lo_src trim1 200
-Rt0 lo_src trim0 200
+.include $ROOT/benches/trim_code.spice
 
 * 4 fC calibration pulse every 100 ns from 150 ns
 Vcal_lvl vcal_src 0 {qcal/cdrawn}
 Rcal_lvl vcal_src vcal 100
-Rcal_en hi_src cal_en 200
+Vcal_en cal_en_src 0 {vdd}
+Rcal_en cal_en_src cal_en 200
 Vcal cal_src 0 pulse(0 {vdd} 150n 100p 100p 40n 100n)
 Rcal cal_src cal 200
 

@@ -1,6 +1,6 @@
 * dobtoa bias network
 
-.subckt bias IREF EN_BIAS EN_PA EN_DISC VBP_PA VBPB_PA VBN_PA VCAS VBP_DISC VBN_DISC VDDA VSSA
+.subckt bias IREF EN_BIAS EN_PA EN_DISC VBP_PA VBPB_PA VBN_PA VCAS VBP_DISC VDDA VSSA
 
 * bias enable, buffered
 XIbias_n BIAS_OFF EN_BIAS VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -24,7 +24,7 @@ XNdisc_p2 DISC_OFF EN_BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.
 XIdisc_n DISC_ON DISC_OFF VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIdisc_p DISC_ON DISC_OFF VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* reference diode, also the VBN_DISC and VBN_PA unit (nfet W=2 L=1 at 10 uA)
+* reference diode, also the VBN_PA unit (nfet W=2 L=1 at 10 uA)
 * The series switch opens the pin in power-down, so the reference current stops
 * there and is never drawn from a clamped node.
 XSref IREF BIAS_ON NREF VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -86,12 +86,9 @@ XKbb VBPB_PA PA_ON VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=
 XKbn VBN_PA PA_OFF VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKcas VCAS PA_OFF VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* discriminator line switches and clamps
+* discriminator line switch and clamp
 XTbd_n PBD DISC_ON VBP_DISC VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTbd_p PBD DISC_OFF VBP_DISC VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTnd_n NREF DISC_ON VBN_DISC VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTnd_p NREF DISC_OFF VBN_DISC VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKbd VBP_DISC DISC_ON VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XKnd VBN_DISC DISC_OFF VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bias

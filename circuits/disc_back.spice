@@ -1,15 +1,15 @@
 * Discriminator stages 2 and 3 with output logic
-.subckt disc_back INP INN HIT EN_DISC HIT_EN VBP_DISC VBN_DISC VDDA VSSA
-* VBN_DISC is left unconnected. The stage-1 outputs sit near VDDA, so every
-* stage here has an NMOS input, with its sinks mirrored from a local diode.
+.subckt disc_back INP INN HIT EN_DISC HIT_EN VBP_DISC VDDA VSSA
+* The stage-1 outputs sit near VDDA, so every stage here has an NMOS input,
+* with its sinks mirrored from a local diode.
 
 * enable complement
 XE0N ENB EN_DISC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XE0P ENB EN_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * sink bias, 10 uA
-* The sinks carry 0.5 pF of gate. Charging it from VBN_DISC at EN_DISC pulls
-* the shared reference diode down and upsets the preamp and DAC lines for
+* The sinks carry 0.5 pF of gate. Charging it from the shared reference diode at
+* EN_DISC pulls that diode down and upsets the preamp and DAC lines for
 * about 0.3 us, so the sinks get a diode of their own fed from VBP_DISC.
 XBP NBK VBP_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBN NBK NBK VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -21,11 +21,9 @@ XMload Y VBP_PA VDDA VDDA sky130_fd_pr__pfet_01v8 W=140 L=0.25 nf=14 ad=20.3 as=
 * follower, 0.15 mA
 * The body is tied to the source in an isolated p-well (deep n-well at VDDA),
 * because body effect would add 0.1 V to Y and leave no swing at slow_cold.
-* L=1 lowers the lvt threshold further. The kit's p-well diode model stalls the
-* transient (its series resistance is a few pico-ohms), so the well junction is
-* entered as its capacitance at the operating bias (about 200 um2 and 60 um).
+* L=1 lowers the lvt threshold further. The well junction to the deep n-well
+* is entered in the channel netlist, beside the wire loads.
 XMsf VDDA Y PA_OUT PA_OUT sky130_fd_pr__nfet_01v8_lvt W=80 L=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-Cw_pwell PA_OUT VDDA 70f
 XMsink PA_OUT VBN_PA VSSA VSSA sky130_fd_pr__nfet_01v8 W=30 L=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 
 * feedback, 20 kOhm and 80 fF

@@ -16,28 +16,12 @@ DECK = """dobtoa trim search
 .include {netlist}
 .include {root}/circuits/channel.spice
 
-.param qpad=2f code=16
-.param b4={{floor(code/16)}} b3={{floor(code/8)-2*floor(code/16)}} b2={{floor(code/4)-2*floor(code/8)}}
-.param b1={{floor(code/2)-2*floor(code/4)}} b0={{code-2*floor(code/2)}}
+.param qpad=2f
 
 .include {root}/benches/supplies.spice
 
-* enables high, trim code from parameters, through 200 ohm
-Ven en_src 0 {{vdd}}
-Ren1 en_src en_bias 200
-Ren2 en_src en_pa 200
-Ren3 en_src en_disc 200
-Ren4 en_src hit_en 200
-Vt4 t4 0 {{b4*vdd}}
-Vt3 t3 0 {{b3*vdd}}
-Vt2 t2 0 {{b2*vdd}}
-Vt1 t1 0 {{b1*vdd}}
-Vt0 t0 0 {{b0*vdd}}
-Rt4 t4 trim4 200
-Rt3 t3 trim3 200
-Rt2 t2 trim2 200
-Rt1 t1 trim1 200
-Rt0 t0 trim0 200
+* static pins, trim code from the parameter code
+.include {root}/benches/pins.spice
 Rcal_lvl 0 vcal 100
 Rcal_en 0 cal_en 200
 Rcal 0 cal 200
