@@ -23,6 +23,12 @@ Ipad in 0 dc 0 ac 1 pwl(0 0 {tbig} 0 {tbig+10p} {2*qbig/500p} {tbig+500p} 0
 Xch in hit iref en_bias en_pa en_disc hit_en trim4 trim3 trim2 trim1 trim0
 + cal cal_en vcal vdda 0 channel
 
+* check resistor of the drawn feedback resistor's model, 1 kHz to 1 MHz
+* It must show about 18 uV of thermal noise, 4kTR over 1 MHz at 20 kOhm.
+XRchk rchk 0 0 sky130_fd_pr__res_high_po_0p35 l=20.5
+Cchk rchk 0 1p
+Ichk 0 rchk dc 0 ac 1
+
 .control
 set num_threads=1
 
@@ -30,20 +36,19 @@ set num_threads=1
 op
 let baseline_v = v(xch.pa_out)
 let cascode_v = v(xch.xpa.y)
-let load_headroom_v = v(vdda) - v(xch.xpa.y) - @m.xch.xpa.xmload.msky130_fd_pr__pfet_01v8[vdsat]
-let tail_headroom_v = v(vdda) - v(xch.xdf.tail) - @m.xch.xdf.xt1.msky130_fd_pr__pfet_01v8[vdsat]
-let fold_headroom_v = v(xch.xdf.xp) - @m.xch.xdf.xsp.msky130_fd_pr__nfet_01v8[vdsat]
-let tail2_headroom_v = v(xch.xdb.tail2) - @m.xch.xdb.xt2.msky130_fd_pr__nfet_01v8[vdsat]
-let tail3_headroom_v = v(xch.xdb.tail3) - @m.xch.xdb.xt3.msky130_fd_pr__nfet_01v8[vdsat]
+let swing_v = v(vdda) - v(xch.xpa.y)
 
 * output noise between PA_OUT and VREF
 echo "running .noise, 1 kHz to 10 GHz"
 noise v(xch.pa_out, xch.vref) ipad dec 20 1k 10G 100000
 setplot noise2
 let noise_rms_v = onoise_total
-let rf_noise_v = 'onoise_total_r.xch.xpa.xrf.rbody'
 
-* void the run if the feedback resistor is silent in .noise
+* void the run if the feedback resistor's model is silent in .noise
+echo "running .noise on the check resistor"
+noise v(rchk) ichk dec 10 1k 1meg
+setplot noise4
+let rf_noise_v = onoise_total
 let rf_noisy = rf_noise_v gt 1e-6
 let rf_check = 1/rf_noisy
 
@@ -69,18 +74,14 @@ meas tran slope_small find dvo at=t2small
 * figures
 let gain_v_fc = amp/10
 let gain_mv_fc = gain_v_fc*1e3
-let noise_fc = noise2.noise_rms_v/gain_v_fc*noise2.rf_check
+let noise_fc = noise2.noise_rms_v/gain_v_fc*noise4.rf_check
 let rise_ns = (t90 - t10)*1e9
 let jitter_10fc_ps = noise2.noise_rms_v/slope_big*1e12
 let jitter_4fc_ps = noise2.noise_rms_v/slope_small*1e12
-let rf_noise_uv = noise2.rf_noise_v*1e6
+let rf_noise_uv = noise4.rf_noise_v*1e6
 let baseline_v = op1.baseline_v
 let cascode_v = op1.cascode_v
-let load_headroom_v = op1.load_headroom_v
-let tail_headroom_v = op1.tail_headroom_v
-let fold_headroom_v = op1.fold_headroom_v
-let tail2_headroom_v = op1.tail2_headroom_v
-let tail3_headroom_v = op1.tail3_headroom_v
+let swing_v = op1.swing_v
 echo "noise_fc = $&noise_fc"
 echo "rise_ns = $&rise_ns"
 echo "jitter_10fc_ps = $&jitter_10fc_ps"
@@ -88,11 +89,7 @@ echo "jitter_4fc_ps = $&jitter_4fc_ps"
 echo "gain_mv_fc = $&gain_mv_fc"
 echo "baseline_v = $&baseline_v"
 echo "cascode_v = $&cascode_v"
-echo "load_headroom_v = $&load_headroom_v"
-echo "tail_headroom_v = $&tail_headroom_v"
-echo "fold_headroom_v = $&fold_headroom_v"
-echo "tail2_headroom_v = $&tail2_headroom_v"
-echo "tail3_headroom_v = $&tail3_headroom_v"
+echo "swing_v = $&swing_v"
 echo "rf_noise_uv = $&rf_noise_uv"
 .endc
 .end

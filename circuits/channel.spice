@@ -16,10 +16,11 @@ Xdf PA_OUT VREF DF_P DF_N VBP_DISC VDDA VSSA disc_front
 Xdb DF_P DF_N HIT EN_DISC HIT_EN VBP_DISC VDDA VSSA disc_back
 
 * wire load estimates
-* Plain capacitors stand for routing, about 0.1 fF/um of metal over substrate;
-* extraction replaces them once the core is drawn.
+* Plain capacitors stand for the routing between blocks, about 0.1 fF/um of
+* metal over substrate. The drawn preamp and disc_front carry their own wiring
+* in the extracted netlist, and PA_OUT runs from one to the other where they
+* abut, so it has no estimate.
 Cw_in IN VSSA 30f
-Cw_pa PA_OUT VSSA 15f
 Cw_ref VREF VSSA 25f
 Cw_dfp DF_P VSSA 5f
 Cw_dfn DF_N VSSA 5f
@@ -32,10 +33,10 @@ Cw_vbp_disc VBP_DISC VSSA 40f
 
 * follower p-well to deep n-well junction
 * Magic extracts no device for this junction, and the kit's diode model has a
-* series resistance of a few pico-ohms that stalls the transient. The kit's
-* pw2dn figures (0.39 fF/um2, 0.37 fF/um at zero bias) at about 1.2 V of
-* reverse bias give 0.27 fF/um2 and 0.28 fF/um, so about 200 um2 and 60 um of
-* well make 70 fF.
-Cw_pwell PA_OUT VDDA 70f
+* series resistance of a few pico-ohms that stalls the transient. The drawn
+* well is 163 um2 with 51 um of edge. The kit's pw2dn figures (0.38 fF/um2,
+* 0.36 fF/um at zero bias) at 1.16 V of reverse bias give 0.26 fF/um2 and
+* 0.28 fF/um, so 57 fF.
+Cw_pwell PA_OUT VDDA 57f
 
 .ends channel

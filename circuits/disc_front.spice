@@ -13,15 +13,15 @@ XT4 TAIL VBP_DISC VDDA VDDA sky130_fd_pr__pfet_01v8 W=42 L=1 ad=12.18 as=12.18 p
 * Holding the tail at AC ground stops a pulse on INP from lifting the tail and
 * kicking VREF through the INN gates. It lowers the effective threshold by about
 * 0.07 fC and costs the preamp about 5 degrees of phase margin.
-XCT VSSA TAIL VSSA VSSA sky130_fd_pr__nfet_01v8 W=25 L=5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XCT VSSA TAIL VSSA VSSA sky130_fd_pr__nfet_01v8 W=25 L=5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
 
-* input quad, common centroid A B / B A, 40 um2 per side
-* The n-well is tied to the tail to remove the body effect. Two fingers with
-* a shared drain halve the junction on the folding node.
-XA1 XN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=57.2 L=0.35 nf=2 ad=8.294 as=16.588 pd=57.78 ps=115.56
-XB1 XP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=57.2 L=0.35 nf=2 ad=8.294 as=16.588 pd=57.78 ps=115.56
-XB2 XP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=57.2 L=0.35 nf=2 ad=8.294 as=16.588 pd=57.78 ps=115.56
-XA2 XN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=57.2 L=0.35 nf=2 ad=8.294 as=16.588 pd=57.78 ps=115.56
+* input quad, common centroid A B B A, 40 um2 per side
+* The n-well is tied to the tail to remove the body effect. Each device is
+* eight fingers of 7.15 um in one row, with dummies at both ends.
+XA1 XN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=57.2 L=0.35 nf=8 ad=8.294 as=10.37 pd=57.78 ps=72.2
+XB1 XP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=57.2 L=0.35 nf=8 ad=8.294 as=10.37 pd=57.78 ps=72.2
+XB2 XP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=57.2 L=0.35 nf=8 ad=8.294 as=10.37 pd=57.78 ps=72.2
+XA2 XN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=57.2 L=0.35 nf=8 ad=8.294 as=10.37 pd=57.78 ps=72.2
 
 * sink and cascode bias, 10 uA
 * The cascode gate sits 0.2 V above the sink gate, so the folding node stays

@@ -4,8 +4,9 @@
 
 * input device, 0.7 mA
 * A .noise run of this device alone (0.7 mA, Vds 0.34 V, 27 C) gives gm 13.4 mS
-* and gamma 1.78, so e_n = sqrt(4kT gamma / gm) is 1.48 nV/sqrt(Hz).
-XMin X IN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=150 L=0.15 nf=8 ad=21.75 as=27.19 pd=152.3 ps=190.4
+* and gamma 1.78, so e_n = sqrt(4kT gamma / gm) is 1.48 nV/sqrt(Hz). Sixteen
+* fingers keep the gate resistance a small part of that.
+XMin X IN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=150 L=0.15 nf=16 ad=21.75 as=24.47 pd=154.6 ps=174.0
 
 * cascode, 0.2 mA
 XMcas Y VCAS X VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
