@@ -1,7 +1,7 @@
 dobtoa channel: one 10 fC pad pulse and one 4 fC calibration pulse
 .include $ROOT/circuits/channel.spice
 
-.param cdrawn=65f
+.param cdrawn=73.5f
 .param qpad=10f tpad=50n
 .param qcal=4f tcal=150n
 

@@ -12,7 +12,7 @@ dobtoa disc_gain: small-signal gain of the first discriminator stage
 Xbias iref en_bias en_pa en_disc vbp_pa vbpb_pa vbn_pa vcas vbp_disc vdda 0 bias
 Cpad in 0 4p
 Xpa in pa_out vbp_pa vbpb_pa vbn_pa vcas vdda 0 preamp
-Xdac trim4 trim3 trim2 trim1 trim0 vref vbp_pa vbn_pa vcas vdda 0 trim_dac
+Xdac trim4 trim3 trim2 trim1 trim0 vref vbp_pa vbpb_pa vbn_pa vcas vdda 0 trim_dac
 
 * stage under test, loaded by stages 2 and 3
 Xdf pa_out vref df_p df_n vbp_disc vdda 0 disc_front

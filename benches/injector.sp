@@ -1,8 +1,8 @@
 dobtoa injector: charge at the 1 fC level and at the supply, rise time
 .include $ROOT/circuits/channel.spice
 
-* drawn MIM of the injector (65 fF at typical)
-.param cdrawn=65f
+* drawn MIM of the injector (73.5 fF at typical)
+.param cdrawn=73.5f
 .param vcal_low={1f/cdrawn} vcal_high={vdd}
 .param tlow=5n thigh=40n
 

@@ -20,7 +20,7 @@ Ipad in 0 pwl(0 0 {tpad} 0 {tpad+10p} {2*qpad/500p} {tpad+500p} 0)
 Xpa in pa_out vbp_pa vbpb_pa vbn_pa vcas vdda 0 preamp
 
 * load: discriminator input against the DAC threshold, stage-2 inputs as capacitors
-Xdac trim4 trim3 trim2 trim1 trim0 vref vbp_pa vbn_pa vcas vdda 0 trim_dac
+Xdac trim4 trim3 trim2 trim1 trim0 vref vbp_pa vbpb_pa vbn_pa vcas vdda 0 trim_dac
 Xdf pa_out vref df_p df_n vbp_disc vdda 0 disc_front
 Cdf_p df_p 0 20f
 Cdf_n df_n 0 20f

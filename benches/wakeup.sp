@@ -1,7 +1,7 @@
 dobtoa wake-up: whole channel with the sequencer in d_cosim, 4 fC every 100 ns
 .include $ROOT/circuits/channel.spice
 
-.param cdrawn=65f qcal=4f
+.param cdrawn=73.5f qcal=4f
 
 .include $ROOT/benches/supplies.spice
 

@@ -9,7 +9,7 @@ Xbias IREF EN_BIAS EN_PA EN_DISC VBP_PA VBPB_PA VBN_PA VCAS VBP_DISC VDDA VSSA b
 * front end
 Xinj CAL CAL_EN VCAL IN VDDA VSSA injector
 Xpa IN PA_OUT VBP_PA VBPB_PA VBN_PA VCAS VDDA VSSA preamp
-Xdac TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VBP_PA VBN_PA VCAS VDDA VSSA trim_dac
+Xdac TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VBP_PA VBPB_PA VBN_PA VCAS VDDA VSSA trim_dac
 
 * discriminator
 Xdf PA_OUT VREF DF_P DF_N VBP_DISC VDDA VSSA disc_front

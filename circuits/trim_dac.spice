@@ -1,6 +1,6 @@
 * dobtoa threshold DAC
 
-.subckt trim_dac TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VBP_PA VBN_PA VCAS VDDA VSSA
+.subckt trim_dac TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VBP_PA VBPB_PA VBN_PA VCAS VDDA VSSA
 
 * trim buffers and complements
 XI4b_n T4B TRIM4 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -28,18 +28,16 @@ XI0_p T0 T0B VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436
 * The follower closes the diode loop, so the cascode drain sits at the preamp's
 * cascode node and both input devices see the same Vds and current density.
 * The follower body is tied to VBASE in its own isolated p-well, as in the preamp.
+* The load and bleed gates are the preamp's own lines, so the mismatch of the
+* bias mirrors is common to both branches.
 XMrep XR VBASE VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=18.75 L=0.15 ad=5.438 as=5.438 pd=38.08 ps=38.08
 XMrcas RD VCAS XR VSSA sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMrbleed XR PBB VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMrbleed XR VBPB_PA VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMrload RD VBP_PA VDDA VDDA sky130_fd_pr__pfet_01v8 W=17.5 L=0.25 nf=2 ad=2.537 as=5.075 pd=18.08 ps=36.16
 XMrsf VDDA RD VBASE VBASE sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * follower sink, 20 uA of follower plus the 25.5 units that land on VBASE
 XMrsink VBASE VBN_PA VSSA VSSA sky130_fd_pr__nfet_01v8 W=7.5 L=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-
-* bleed gate, built from VBN_PA as in the bias block
-XMbn PBB VBN_PA VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbp PBB PBB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * unit gate, 12 units from one VBN_PA unit
 * The units and the offset sink both come from the NMOS line, so the offset

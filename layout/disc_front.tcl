@@ -27,6 +27,18 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Contact a bare local-interconnect stripe up to metal2
+proc tap {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via1 $x $y
+}
+
 # Place a kit device centred at (x, y) in um. Every generated device is
 # symmetric about its own origin.
 proc place {name device x y args} {
@@ -51,16 +63,19 @@ load disc_front
 
 # Place rows from the bottom, mirror-symmetric about x = 0: sinks,
 # cascodes with loads, input quad, tail
-place XS nfet_01v8 0 0 w 2 l 1 nf 24 m 2 viagl 80 viagr 80 viagt 100
+# The generator calls the odd stripes sources, which here are the drains, so
+# viasrc 0 leaves the sink, cascode output and quad drain stripes without
+# metal1.
+place XS nfet_01v8 0 0 w 2 l 1 nf 24 m 2 viagl 80 viagr 80 viagt 100 viasrc 0
 place XCT nfet_01v8 -11.515 10.965 w 12.5 l 5 nf 2 viagl 90 viagr 90 viagb 100
-place XCP nfet_01v8_lvt -3.575 6.715 w 4 l 0.15 nf 2 viagb 100
-place XCN nfet_01v8_lvt 3.575 6.715 w 4 l 0.15 nf 2 viagb 100
+place XCP nfet_01v8_lvt -3.575 6.715 w 4 l 0.15 nf 2 viagb 100 viasrc 0
+place XCN nfet_01v8_lvt 3.575 6.715 w 4 l 0.15 nf 2 viagb 100 viasrc 0
 select cell XCN
 sideways
 place XRL res_high_po_0p69 0 12.075 l 11 nx 2 viagb 100
 place XRC res_high_po_0p35 6.81 11.825 l 10.5 nx 2 viagb 100
 place XBN nfet_01v8 10.21 5.715 w 2 l 1 nf 1 viagr 60 viagb 100
-place XQ pfet_01v8_lvt 0 26.17 w 7.15 l 0.35 nf 36 viagl 100 viagr 100
+place XQ pfet_01v8_lvt 0 26.17 w 7.15 l 0.35 nf 36 viagl 100 viagr 100 viasrc 0 viadrn 70 diffcov 70
 place XT pfet_01v8 0 36.8 w 7 l 1 nf 24 viagl 100
 place XBP pfet_01v8 18.2 36.8 w 4 l 1 nf 1
 select clear
@@ -72,26 +87,37 @@ rect nwell 16.2 33.705 16.8 39.895
 
 # Tie sink sources and guard rings into the ground spine
 rect m1 -17.46 3.245 16.135 4.015
-foreach y {2.145 -2.145} {
+foreach y {0.845 -0.845} {
     hwire m2 $y -16.05 16.05
     foreach x {-16.05 16.05} {via1 $x $y}
     for {set i 0} {$i <= 24} {incr i 2} {via1 [expr {($i - 12) * 1.29}] $y}
 }
 
-# Interleave the sink drains
-# The top row runs P N N P and the bottom row N P P N. The strap order swaps
-# between rows, so XP and XN each have one strap beside ground and one
-# beside the gate strap.
-foreach {row p n} {1.545 1.545 0.945 -1.545 -0.945 -1.545} {
-    hwire m2 $p -14.19 14.19
-    hwire m2 $n -14.19 14.19
+# Cross-couple the sink drains
+# XP takes the left half of the top row and the right half of the bottom row,
+# XN the other two, so each strap runs half the array and well away from the
+# other net. Straps on metal2 or metal3 that run beside each other couple
+# strongly even a micron apart. The drain stripes are bare local interconnect,
+# tapped at the strap on the outer edge of the row.
+foreach y {2.245 -2.245} {
     for {set i 1} {$i <= 23} {incr i 2} {
-        set unit [expr {($i - 1) / 2 % 4}]
-        set top [expr {$unit == 0 || $unit == 3}]
-        set y [expr {($top == ($row > 0)) ? $p : $n}]
-        via1 [expr {($i - 12) * 1.29}] $y
+        set x [expr {($i - 12) * 1.29}]
+        tap $x $y
+        via2 $x $y
     }
 }
+hwire m3 2.245 -14.19 0 0.3
+hwire m3 2.245 1.29 14.19 0.3
+hwire m3 -2.245 0 14.19 0.3
+hwire m3 -2.245 -14.19 -1.29 0.3
+
+# Cross the two links at the centre, XN bridging over XP on metal4
+vwire m3 0 -2.245 2.245 0.3
+vwire m3 1.29 0 2.245 0.3
+vwire m3 -1.29 -2.245 0 0.3
+hwire m4 0 -1.29 1.29
+via3 1.29 0
+via3 -1.29 0
 
 # Strap the sink gates between the two rows
 rect m1 -15.315 -0.385 15.315 0.385
@@ -114,6 +140,7 @@ foreach s {-1 1} {
 }
 
 # Join cascode sources, outputs to the loads
+# The output stripe is bare local interconnect to keep OUTP and OUTN small.
 foreach s {-1 1} {
     set c [expr {$s * 3.575}]
     hwire m2 7.8 [expr {$c - 0.48}] [expr {$c + 0.48}]
@@ -121,7 +148,7 @@ foreach s {-1 1} {
     via1 [expr {$c + 0.48}] 7.8
     via2 [expr {$c + $s * 0.48}] 7.8
     hwire m2 5.6 $c [expr {$s * 0.585}]
-    via1 $c 5.6
+    tap $c 5.6
     via1 [expr {$s * 0.585}] 5.6
 }
 
@@ -140,14 +167,15 @@ hwire m2 8.99 -4.565 18.845
 vwire m2 6.395 5.6 8.99 0.32
 via1 6.395 5.6
 
-# Run NB to the diode and the sink gates
+# Run NB to the diode and the sink gates, past the end of the drain straps
 hwire m2 5.6 7.225 9.565
 via1 7.225 5.6
 via1 9.565 5.6
 via2 9.565 5.6
-vwire m3 9.565 0 5.6
-via1 9.565 0
-via2 9.565 0
+hwire m3 5.6 9.565 15.0 0.3
+vwire m3 15.0 0 5.6 0.3
+via1 15.0 0
+via2 15.0 0
 rect m1 9.45 4.325 10.0 4.8
 
 # Tie the diode source to its guard ring
@@ -156,18 +184,24 @@ via1 10.855 5.715
 via1 11.425 5.715
 
 # Strap the input quad: dummies, A1, B1, B2, A2, dummies
+# The drain stripes are bare local interconnect, tapped once, and the
+# diffusion contacts cover 70 % of each finger. Full-length metal1 and local
+# interconnect beside the tail's stripes would add about 10 fF to each folding
+# node. The shorter source contacts add only a few ohms to each source.
 hwire m2 23.97 -12.09 12.09 0.5
-hwire m2 26.17 -9.6 9.6
+hwire m2 26.17 -4.48 4.48
 hwire m2 28.37 -9.6 9.6
 foreach x {-12.09 12.09} {via1 $x 23.97}
 for {set i 0} {$i <= 36} {incr i} {
     set x [expr {($i - 18) * 0.64}]
-    if {$i % 2 == 0 || $i == 1 || $i == 35} {
+    if {$i % 2 == 0} {
         via1 $x 23.97
+    } elseif {$i == 1 || $i == 35} {
+        tap $x 23.97
     } elseif {$i >= 11 && $i <= 25} {
-        via1 $x 26.17
+        tap $x 26.17
     } else {
-        via1 $x 28.37
+        tap $x 28.37
     }
 }
 
@@ -189,11 +223,16 @@ for {set j 0} {$j < 36} {incr j} {
 }
 rect m1 -4.955 22.09 4.955 22.39
 
-# Carry XP and XN down to the cascodes and sinks
-vwire m3 -4.055 -0.945 26.17
-vwire m3 4.055 -1.545 28.37
-foreach y {26.17 1.545 -0.945} {via2 -4.055 $y}
-foreach y {28.37 0.945 -1.545} {via2 4.055 $y}
+# Carry XP and XN down to the cascodes and sinks on metal4
+vwire m4 -4.055 2.245 26.17
+vwire m4 4.055 2.245 28.37
+foreach {x y} {-4.055 26.17 4.055 28.37} {
+    via2 $x $y
+    via3 $x $y
+}
+foreach x {-4.055 4.055} {via3 $x 7.8}
+via3 -4.055 2.245
+via3 4.055 2.245
 
 # Strap the tail, TAIL down to the quad and the tail capacitor
 hwire m2 38.3 -16.05 17.555 0.5

@@ -156,3 +156,38 @@ The new discriminator loads PA_OUT differently, and the typical gain rose by abo
 The trim span fell to 5.95 fC against 6.0 and the step to 0.192 fC. Rth was lengthened
 from l = 6.0 to 6.2 um, which gives a step of 0.1975 fC and a span of 6.12 fC at typical
 (dac bench).
+
+## PA_OUT followed a fast supply step
+A +20 mV step on VDDA with a 1 ns edge moved PA_OUT - VREF by +15.6 mV at typical and
++15.7 mV at fast_hot, against 14.8 mV and 12.8 mV of margin to the threshold, and fired
+HIT at both corners (supply bench, schematic). The high-impedance node Y couples to VDDA
+through the load's drain junction and gate overlap and through the follower's drain
+overlap, and very little of its capacitance goes to ground, so Y and PA_OUT carry about
+80 % of a fast VDDA step until the loop pulls them back within a few nanoseconds. VREF
+was held by its 1 pF filter to VSSA and moved by 1 mV. A larger capacitance at Y would
+have cost rise time and jitter, and a filtered supply for the load would have cost
+headroom at slow_cold. The VREF filter capacitor now goes to VDDA instead. With the
+pair's INN gates, which load VREF with about 0.4 pF toward the bypassed tail, 1.46 pF to
+VDDA gives VREF the same share of the step, and Rth x C lets it recover about as fast as
+the preamplifier. The largest excursion fell to 2.6 mV at typical, 3.4 mV at slow_cold
+and 3.9 mV at fast_hot on the schematic (0.38 to 0.70 fC), with no hit. A first split of
+the filter between VDDA and VSSA (0.36 and 0.09 pF) left 10 to 11 mV, because the gate
+load of the pair had been left out of the ratio.
+
+## Gain fell by 8 % with the preamplifier extracted
+The drawn preamplifier adds 18 fF of wiring on IN, 31 fF on Y and 43 fF on PA_OUT. The
+typical gain fell from 6.97 to 6.42 mV/fC, and the trim step rose from 0.1975 to
+0.2143 fC against 0.2. Rth was shortened from l = 6.2 to 5.62 um, which gives 0.1971 fC
+and a span of 6.11 fC at typical on the extracted core (dac bench).
+
+## Injector short of 100 fC at 1.71 V with low capacitance
+The largest charge is VDDA x C_MIM. The 5.55 um MIM (65 fF at typical) is 56 fF at the
+kit's low-capacitance corner, so with a 1.71 V supply it gave 95.6 fC against the 100 fC of
+injector_range. The locked corners pair low capacitance with 1.89 V only (105.7 fC at
+fast_hot), so just the crossed corners showed it (injector bench at ss and ff, 1.71 V, low
+R and C, injector from the schematic). The MIM is now 5.9 um square, 73.5 fF at typical and
+63 fF at the low-capacitance corner, which gives 107.9 fC there. The 1 fC level moved to
+VCAL = 1 fC / 73.5 fF (13.6 mV) and lies between 0.86 and 1.15 fC. The edge resistor was
+shortened from l = 9.5 to 8.2 um and the bottom-plate load scaled to 4.5 fF, which keeps the
+rise time between 0.69 and 1.31 ns over the locked and crossed corners (`make crossed`,
+doc/crossed_corners.md).
