@@ -50,7 +50,7 @@ signoff: setup rtl layout
 	for config in signoff/channel.toml signoff/preamp.toml signoff/disc_front.toml; do signoff run $$config || exit 1; done
 
 # doc/channel_typical.png from the channel bench
-plots: setup rtl
+plots: setup rtl layout
 	$(PYTHON) doc/plot_channel.py
 
 # doc/preamp_layout.png and doc/disc_front_layout.png

@@ -4,9 +4,11 @@ Design review of the channel plan
 The plan was reviewed before design work by reading and hand calculation, and the
 findings below were fixed in the plan before any circuit was drawn. Each row gives
 the failing case, its severity, the fix, the run that covers it and what that run
-shows on the current circuit. Figures in the last column name their bench and corner
-and are schematic figures unless they say otherwise. DR15 came from a second reading
-of the plan and the specification.
+shows on the current circuit. Figures in the last column name their bench and corner.
+"Extracted core" means the channel with preamp and disc_front extracted from their
+layouts and the other blocks on their schematics. DR15 came from a second reading of
+the plan and the specification, and R1 to R7 from a review of the first landed channel,
+which was run on cases of its own.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +27,7 @@ of the plan and the specification.
      - MIM drawn at about 65 fF (60 fF at the low-capacitance corner). The 1 fC
        level is VCAL = 1 fC / C_drawn.
      - injector bench, rows injector_range and injector_low at every corner
-     - 105.7 fC at fast_hot, 1.152 fC at the 1 fC level at slow_cold (injector, schematic)
+     - The MIM is now 73.5 fF drawn (R3): 119.3 fC at fast_hot, 107.9 fC at fast_hot with 1.71 V, 0.859 to 1.146 fC at the 1 fC level (injector, schematic injector on the extracted core)
    * - DR2
      - With a regular nfet input the preamp baseline is 0.70 to 0.76 V at
        slow_cold, and a regular PMOS pair in disc_front then leaves its tail no
@@ -50,7 +52,7 @@ of the plan and the specification.
      - serious
      - Cf sized for 60 degrees at fast_hot, DAC step taken from the new gain.
      - loop bench, row preamp_phase_margin at every corner
-     - 58.2 deg at slow_cold, 69.3 typical, 110.6 fast_hot (loop). The worst corner is slow_cold, not fast_hot as the plan expected
+     - 62.8 deg at slow_cold, 75.0 typical, 108.5 fast_hot (loop, extracted core). The worst corner is slow_cold, not fast_hot as the plan expected
    * - DR5
      - A plain diode replica runs at 0.5 to 0.7 V of Vds against 0.25 V for the
        input device, a 1 to 4 fC threshold error that can put VREF under the
@@ -84,7 +86,7 @@ of the plan and the specification.
      - Rth x Iunit set last from the simulated gain, and the dac bench divides
        VREF - Vbase by the gain measured in the same run.
      - dac bench, rows trim_span and trim_step
-     - step 0.1975 fC, span 6.12 fC at typical (dac). Rth was re-set once after the gain moved by 2.5 %
+     - step 0.1971 fC, span 6.11 fC at typical (dac, extracted core). Rth was re-set twice, after the gain moved by 2.5 % with the new discriminator and by 8 % with the drawn core
    * - DR9
      - The trim bench needs 14 to 19 transients a sample, and a fault aimed at
        threshold_trimmed would push CI past 30 minutes.
@@ -99,7 +101,7 @@ of the plan and the specification.
      - moderate
      - Budget per contributor, bleed source, 0.7 mA in the input device.
      - frontend bench at -20, 27 and 70 C, rows noise and jitter_10fc
-     - 0.224 fC worst, at fast_hot and 70 C; 23.0 ps worst jitter at 10 fC (frontend)
+     - 0.217 fC worst, at fast_hot and 70 C; 23.4 ps worst jitter at 10 fC, at slow_cold and 70 C (frontend, extracted core)
    * - DR11
      - disc_front at 0.2 mA cannot reach a gain of 6 at 1 GHz with 35 to 45 fF
        on each output.
@@ -123,7 +125,7 @@ of the plan and the specification.
      - minor
      - Error table corrected, at least 40 um2 per side in the pair.
      - trim bench, stretch row threshold_spread_untrimmed
-     - spread before trim 0.53 to 0.71 fC sigma over 16 samples (trim)
+     - spread before trim 1.10 to 1.55 fC sigma over 16 samples (trim, extracted core); a 64-sample DC run on the schematic gives 3.9 mV sigma between VREF and the baseline at code 16 (0.6 fC) before the disc_front offset, so the 16-sample figures scatter by about 25 %
    * - DR14
      - At slow_cold the preamp saturates above 30 to 45 fC, so a linear model
        is wrong at its 50 fC point.
@@ -142,3 +144,66 @@ of the plan and the specification.
      - wakeup bench, rows wakeup_first_hit and wakeup_spurious; tests of the
        matching code
      - 0 spurious hits and first correct hit at 1.35 us at every corner (wakeup). The case held: an early run that armed the channel 0.54 us after enable gave 9 spurious hits, the hits up to 1.35 us after enable arriving 0.1 to 0.4 ns early while VREF settled. The counts were then set from settling at slow_cold
+   * - R1
+     - A +20 mV VDDA step with a 1 ns edge and no charge moved PA_OUT - VREF by
+       +15.6 mV at typical against 14.8 mV of margin, and fired HIT at typical and
+       fast_hot. Y couples to VDDA through the load and the follower, so PA_OUT
+       follows the edge, while VREF was held by its filter to VSSA.
+     - serious
+     - The VREF filter capacitor (1.46 pF) goes to VDDA, so VREF carries the same
+       share of a fast step as PA_OUT and recovers with it. Noise, jitter and power
+       did not move.
+     - supply bench at every corner, rows supply_step_hits (own) and
+       supply_step_excursion (printed)
+     - no hit at any corner; largest excursion 0.39 fC (slow_cold) to 0.88 fC (fast_hot),
+       against 1.98 to 2.81 fC before the repair (supply, extracted core). A VSSA step is
+       the same case with the opposite sign, since the pad and the bias follow VSSA
+   * - R2
+     - The trim DAC replica is a feedback loop whose stability no bench showed.
+     - serious
+     - A command bench opens the loop at the replica gate in the netlist that
+       signoff hands it and takes the loop gain by double injection (voltage and
+       current), which holds where the follower's output impedance is not small
+       against the gate.
+     - replica bench, row replica_phase_margin at every corner
+     - 69.3 deg at slow_cold, 81.0 typical, 94.8 fast_hot (replica, extracted core).
+       Voltage injection alone gives 108 deg at typical, because the follower drives the gate through about 2.5 kOhm
+   * - R3
+     - The largest injected charge is VDDA x C_MIM, 95.6 fC at 1.71 V with low
+       capacitance, which the locked corners never pair.
+     - serious
+     - MIM drawn at 73.5 fF (63 fF at low capacitance), edge resistor shortened to
+       keep the rise time centred, VCAL = Q / 73.5 fF. Six crossed corners run
+       outside CI, and a row of the project's own holds the injector at 1.71 V.
+     - crossed corners (make crossed), row injector_range_low_supply at every corner
+     - 107.9 fC at fast_hot with 1.71 V (injector). The crossed runs miss no binding
+       row; the trim span and step stretch rows miss there (doc/crossed_corners.md)
+   * - R4
+     - A plain capacitor for the follower's p-well sat inside the preamp, which LVS
+       refuses in a drawn cell.
+     - moderate
+     - The stand-in moved to channel.spice. Its value, 57 fF, comes from the drawn
+       well (163 um2, 51 um of edge) and the kit's pw2dn junction figures.
+     - LVS of the drawn preamp; frontend bench on the extracted core
+     - LVS matches (signoff/preamp.toml); rise time and jitter above
+   * - R5
+     - VBN_DISC was made, switched and routed but unused.
+     - minor
+     - Removed from bias, disc_back and the channel.
+     - power and channel benches
+     - 3.16 mW at typical, 2 hits at every corner (power, channel, extracted core)
+   * - R6
+     - Every bench wrote out its own enables and trim drivers.
+     - minor
+     - benches/pins.spice (static enables) and benches/trim_code.spice (trim pins
+       from the parameter code), as for the supplies.
+     - all benches
+     - every bench includes them; the trim search sets the code by alterparam
+   * - R7
+     - The trim step is 0.197 fC at typical and 0.222 fC at fast_hot, because the LSB
+       does not follow the gain.
+     - minor
+     - No repair. The step is re-set at typical after each change of gain, and
+       trim_step_corners stays a printed stretch row that misses at fast_hot.
+     - rows trim_step and trim_step_corners
+     - 0.1971 fC at typical, 0.222 fC at fast_hot (dac, extracted core); listed in signoff/pending

@@ -10,33 +10,44 @@ releases the bias, the preamplifier and the discriminator in turn and masks hits
 they are valid.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice
-with junction areas and estimated wire loads. The sequencer is synthesisable
-SystemVerilog and runs inside the transistor benches through d_cosim.
+with junction areas. The preamplifier and the first discriminator stage are drawn in Magic
+from the kit's device generators, and the channel benches simulate their extracted
+netlists. The other blocks are simulated from their schematics with estimated wire loads.
+The sequencer is synthesisable SystemVerilog and runs inside the transistor benches
+through d_cosim.
 
 ## Block diagram
 
 ```
               CAL  CAL_EN  VCAL
                  \   |   /
-                 [injector]  MIM drawn at 65 fF
+                 [injector]  MIM drawn at 73.5 fF
                      |
- IN (pad, 4 pF) -----+------[preamp]------ PA_OUT ------[disc_front]---[disc_back]--- HIT
+ IN (pad, 4 pF) -----+-----[[preamp]]----- PA_OUT -----[[disc_front]]--[disc_back]--- HIT
                         Rf, Cf, cascoded lvt input,     +      -       stages 2 and 3,
                         bleed, source follower          |      |       hysteresis, HIT_EN gate
-                                                        |    VREF
+                                                        |    VREF (filter to VDDA)
                                  [trim_dac: 1/8 cascoded replica + Rth]  <-- TRIM[4:0]
  IREF (10 uA) --[bias]-- bias lines to every block
                   ^ EN_BIAS  EN_PA  EN_DISC          HIT_EN
                   |                                     |
             [wake_sequencer]  CLK 40 MHz, RST_N, ENABLE
+
+ [[ ]] drawn in Magic and simulated extracted
 ```
 
 The threshold is VREF = Vbase + Rth x Iunit x (code - 5.5). Vbase is the gate of a 1/8
 replica of the input device, connected as a diode behind a cascode that shares the
 preamplifier's cascode bias, so the replica runs at the input device's Vds and current
 density and sits at the preamplifier baseline. The trim bits steer unit currents either
-through Rth or straight into the replica, and a fixed sink of 5.5 units sets the offset,
-so the replica current never depends on the code.
+through Rth or straight into the replica, and a fixed sink of 5.4 units sets the offset,
+so the replica current never depends on the code. The replica's load and bleed gates are
+the preamplifier's own bias lines.
+
+PA_OUT carries about 80 % of a fast VDDA step, because the preamplifier's high-impedance
+node couples to VDDA through its PMOS load and the follower. The VREF filter capacitor
+(1.46 pF) therefore goes to VDDA, so VREF carries the same share and the discriminator
+sees little of the step (supply bench).
 
 ## Ports of `channel`
 
@@ -47,7 +58,7 @@ so the replica current never depends on the code.
 | IREF | analog in | 10 uA reference current sunk by the channel |
 | EN_BIAS, EN_PA, EN_DISC, HIT_EN | digital in | enables from the wake-up sequencer, active high |
 | TRIM4 to TRIM0 | digital in | threshold trim, code 16 gives about 2 fC before trim |
-| CAL, CAL_EN, VCAL | in | calibration strobe (rising edge injects), enable, and level; VCAL = Q / 65 fF |
+| CAL, CAL_EN, VCAL | in | calibration strobe (rising edge injects), enable, and level; VCAL = Q / 73.5 fF |
 | HIT | digital out | rising edge is the time of arrival, width is the time over threshold |
 
 The wake-up sequencer (`rtl/wake_sequencer.sv`) takes CLK (40 MHz), RST_N and ENABLE. It
@@ -60,64 +71,105 @@ HIT_EN falls first and the other enables one cycle later.
 
 | Row | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Hits, 10 fC pad pulse and 4 fC calibration pulse | exactly 2 | 2 at every corner | all | channel | schematic |
-| Jitter estimate at 10 fC | at most 45 ps (stretch 25) | 23.0 ps | slow_cold, 70 C | frontend | schematic |
-| Jitter estimate at 4 fC | printed | 50.7 ps | worst of all | frontend | schematic |
-| Input-referred noise | at most 0.4 fC | 0.224 fC | fast_hot, 70 C | frontend | schematic |
-| Closed-loop rise time at 10 fC | at most 1.0 ns | 0.883 ns | slow_cold, 70 C | frontend | schematic |
-| Preamplifier phase margin | at least 45 deg | 58.2 deg | slow_cold | loop | schematic |
-| Threshold error after trim, 16 samples | at most 0.3 fC | 0.123 fC | fast_hot, sample 4 | trim | schematic |
-| Threshold spread before trim (sigma) | printed | 0.71 fC | fast_hot | trim | schematic |
-| Trim span | at least 6.0 fC | 6.12 fC | typical | dac | schematic |
-| Trim step | at most 0.2 fC | 0.1975 fC | typical | dac | schematic |
-| Trim step, every corner | stretch, at most 0.2 fC | 0.222 fC (missed) | fast_hot | dac | schematic |
-| Time over threshold at 100 fC | at most 20 ns | 15.2 ns | slow_cold | tot | schematic |
-| Time over threshold monotonic, 4 to 100 fC | rising | rising at every corner | all | tot | schematic |
-| Injected charge, level at the supply | at least 100 fC | 105.7 fC | fast_hot | injector | schematic |
-| Injected charge at the 1 fC level | 0.8 to 1.2 fC | 1.152 fC | slow_cold | injector | schematic |
-| Injected charge rise time | 0.5 to 1.5 ns | 0.72 to 1.23 ns | fast_hot, slow_cold | injector | schematic |
-| First correct hit after enable | at most 2 us | 1.352 us | fast_hot | wakeup | schematic |
-| Spurious hits from enable on | 0 | 0 at every corner | all | wakeup | schematic |
-| Power, enabled and idle | at most 7 mW | 3.18 mW (1.77 mA) | typical | power | schematic |
-| Power-down supply current | at most 2 uA | 1.07 uA | fast_hot | power | schematic |
+| Hits, 10 fC pad pulse and 4 fC calibration pulse | exactly 2 | 2 at every corner | all | channel | extracted core |
+| Jitter estimate at 10 fC | at most 45 ps (stretch 25) | 23.4 ps | slow_cold, 70 C | frontend | extracted core |
+| Jitter estimate at 4 fC | printed | 52.1 ps | typical, 70 C | frontend | extracted core |
+| Input-referred noise | at most 0.4 fC | 0.217 fC | fast_hot, 70 C | frontend | extracted core |
+| Closed-loop rise time at 10 fC | at most 1.0 ns | 0.939 ns | slow_cold, 70 C | frontend | extracted core |
+| Rise time of the preamplifier alone | at most 1.0 ns | 0.857 ns | slow_cold, 70 C | pulse | extracted preamp |
+| Preamplifier phase margin | at least 45 deg | 62.8 deg | slow_cold | loop | extracted core |
+| Replica loop phase margin | at least 45 deg | 69.3 deg | slow_cold | replica | extracted core |
+| First-stage gain at 1 GHz | at least 4.5 (own row) | 4.74 | fast_hot | disc_gain | extracted disc_front |
+| Threshold error after trim, 16 samples | at most 0.3 fC | 0.131 fC | fast_hot, sample 10 | trim | extracted core |
+| Threshold spread before trim (sigma) | printed | 1.55 fC | fast_hot | trim | extracted core |
+| Trim span | at least 6.0 fC | 6.11 fC | typical | dac | extracted core |
+| Trim step | at most 0.2 fC | 0.1971 fC | typical | dac | extracted core |
+| Trim step, every corner | stretch, at most 0.2 fC | 0.222 fC (missed) | fast_hot | dac | extracted core |
+| Time over threshold at 100 fC | at most 20 ns | 16.8 ns | slow_cold | tot | extracted core |
+| Time over threshold monotonic, 4 to 100 fC | rising | rising at every corner | all | tot | extracted core |
+| Injected charge, level at the supply | at least 100 fC | 119.3 fC | fast_hot | injector | schematic injector |
+| Injected charge at 1.71 V (own row) | at least 100 fC | 107.9 fC | fast_hot, 1.71 V | injector | schematic injector |
+| Injected charge at the 1 fC level | 0.8 to 1.2 fC | 0.859 fC | fast_hot | injector | schematic injector |
+| Injected charge rise time | 0.5 to 1.5 ns | 0.74 to 1.25 ns | fast_hot, slow_cold | injector | schematic injector |
+| First correct hit after enable | at most 2 us | 1.352 us | fast_hot | wakeup | extracted core |
+| Spurious hits from enable on | 0 | 0 at every corner | all | wakeup | extracted core |
+| Hits under +/-20 mV, 1 ns VDDA steps (own row) | 0 | 0 at every corner | all | supply | extracted core |
+| PA_OUT - VREF excursion under those steps | printed | 0.88 fC (4.6 mV) | fast_hot | supply | extracted core |
+| Power, enabled and idle | at most 7 mW | 3.16 mW (1.76 mA) | typical | power | extracted core |
+| Power-down supply current | at most 2 uA | 1.13 uA | fast_hot | power | extracted core |
+| Preamplifier area | printed | 926.5 um2 (33.5 x 27.7 um) | | drc | layout |
+| First-stage area | printed | 1674.5 um2 (37.3 x 45.0 um) | | drc | layout |
 
-Every figure above comes from `signoff run signoff/channel.toml` on the schematic netlists
-with estimated wire loads. The core is not drawn yet, so no figure is from an extracted
-layout, although the specification holds jitter and noise on the extracted core. The
-Python model, the sequencer's own bench and reset test, the OpenROAD flow and the layouts
-are not built yet, and their rows stand in `signoff/pending`.
+Every figure above comes from `signoff run` on `signoff/channel.toml`, `signoff/preamp.toml`
+and `signoff/disc_front.toml`. "Extracted core" means the channel with preamp and
+disc_front extracted from their layouts (capacitance only) and the other blocks simulated
+from their schematics with estimated wire loads. Both drawn cells pass DRC in the kit's
+KLayout deck and in Magic's full rules, and match their schematics in LVS. The Python
+model, the sequencer's own bench and reset test and the OpenROAD flow are not built yet,
+and their rows stand in `signoff/pending`.
 
-At typical, a 10 fC pad pulse arrives at HIT 1.04 ns after the start of its drift current
-and gives 6.01 ns of time over threshold. A 4 fC calibration pulse arrives 1.79 ns after
-the strobe with 2.62 ns of time over threshold (channel bench, typical, schematic).
+The drawn core costs some speed. On the schematic the worst rise time was 0.883 ns and the
+worst jitter at 10 fC 23.0 ps, against 0.939 ns and 23.4 ps extracted. The gain fell by
+8 %, so the threshold resistor was re-set for a 0.197 fC step at typical.
+
+At typical, a 10 fC pad pulse arrives at HIT 1.09 ns after the start of its drift current
+and gives 6.65 ns of time over threshold. A 4 fC calibration pulse arrives 1.87 ns after
+the strobe with 3.14 ns of time over threshold (channel bench, typical, extracted core).
+
+The crossed corners (slow transistors at 1.89 V and fast ones at 1.71 V, each with the
+resistors and capacitors at both extremes) are run outside CI by `make crossed`, which
+writes `doc/crossed_corners.md`.
 
 ![PA_OUT, VREF and HIT at typical](doc/channel_typical.png)
 
-The plot shows the channel bench at typical on the schematic, made by `make plots`
+The plot shows the channel bench at typical on the extracted core, made by `make plots`
 (`doc/plot_channel.py`). PA_OUT rises from its baseline, crosses VREF (trim code 16), and
 HIT stays high until PA_OUT falls below the lower threshold that the hysteresis sets.
+
+## Layout
+
+The preamplifier and the first discriminator stage are drawn by one short Magic script
+each (`layout/preamp.tcl`, `layout/disc_front.tcl`) from the kit's device generators, and
+`make layout` writes their GDS into `build/layout/`. The preamplifier's input device is
+16 fingers in its own substrate ring, and the follower sits in an isolated p-well in deep
+n-well at VDDA. The p-well junction is not extracted, so `circuits/channel.spice` holds a
+57 fF stand-in from the kit's junction figures and the drawn well (163 um2, 51 um of edge).
+The first stage's input quad is one row in its own n-well at TAIL, A B B A with dummy
+fingers at both ends, and its folding sinks are cross-coupled so that XP and XN stay
+apart. Every port is labelled on metal in the top cell, and so are the inner nets X and Y
+of the preamplifier and TAIL, XP and XN of the first stage.
+
+![preamp layout](doc/preamp_layout.png)
+
+![disc_front layout](doc/disc_front_layout.png)
+
+The pictures are made by `make layout-plots` (`doc/plot_layout.py`, with the klayout
+module of `$PYTHON_EXE`).
 
 ## Getting started
 
 You need the tools of this machine's image on PATH: ngspice 45 (with d_cosim and Icarus
-Verilog 13), the sky130A kit at `$PDK_ROOT`, Python 3.11, and `signoff`, the project's
-sign-off tool. Two commands do all the set-up and run the work:
+Verilog 13), Magic, netgen and KLayout, the sky130A kit at `$PDK_ROOT`, Python 3.11, and
+`signoff`, the project's sign-off tool. Two commands do all the set-up and run the work:
 
 | Command | What it does |
 |---|---|
-| `make channel` | installs the Python packages, compiles the sequencer, and runs the whole channel at the typical corner; it prints the hits, the time of arrival and the time over threshold of a 10 fC pad pulse and a 4 fC calibration pulse |
-| `make test` | installs the Python packages and runs the tests of the measurement code, the trim search and the bench scripts |
+| `make channel` | installs the Python packages, compiles the sequencer, draws the core, and runs the whole channel at the typical corner; it prints the hits, the time of arrival and the time over threshold of a 10 fC pad pulse and a 4 fC calibration pulse |
+| `make test` | installs the Python packages and runs the tests of the measurement code, the loop-gain and trim searches, the crossed-corner report and the bench scripts |
 
-`make bench BENCH=frontend CORNER=slow_cold` runs any bench at one corner, and `make plots`
-redraws the plot above.
+`make bench BENCH=frontend CORNER=slow_cold` runs any bench at one corner, `make plots`
+redraws the plot above, `make headroom CORNER=slow_cold` prints the cascode node and every
+tail's margin over Vdsat on the schematic, and `make crossed` renews the crossed-corner
+table.
 
 ## Sign-off
 
 `signoff` judges every row of the specification in `signoff/channel.limits.toml` (a
 locked copy) over the corners typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -20 C,
 resistors and capacitors high) and fast_hot (ff, 1.89 V, 70 C, resistors and capacitors
-low), with a 16-sample fixed-seed mismatch run for the trimmed threshold. Run it with
-`make signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+low), with a 16-sample fixed-seed mismatch run for the trimmed threshold.
+`signoff/preamp.toml` and `signoff/disc_front.toml` check the drawn cells (DRC, LVS,
+extraction) and one row on each block alone. Run all three with `make signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which
 holds every row, part and planted fault that is not met or not built yet, each with its
 reason.
@@ -127,11 +179,12 @@ reason.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit per block, and `channel.spice`, which wires them |
-| `benches/` | plain ngspice decks, one per bench of the sign-off |
-| `dobtoa/` | Python: waveform measurements, the trim search, the post scripts of the channel, tot and wakeup benches |
+| `benches/` | plain ngspice decks, one per bench of the sign-off, their shared pins and supplies, and the configurations for runs outside CI (crossed corners, headroom) |
+| `dobtoa/` | Python: waveform measurements, the trim search, the replica loop bench, the crossed-corner runs, the post scripts of the channel, tot and wakeup benches |
 | `rtl/` | the wake-up sequencer and its d_cosim wrapper |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the Magic scripts of the drawn cells |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, its cases, and the planted faults |
-| `doc/` | design review, design notes, the plot and its script |
+| `doc/` | design review, design notes, crossed corners, the plots and their scripts |
 
 Python packages come from `requirements.txt` (numpy, scipy, pytest, matplotlib).
