@@ -177,7 +177,11 @@ which was run on cases of its own.
        outside CI, and a row of the project's own holds the injector at 1.71 V.
      - crossed corners (make crossed), row injector_range_low_supply at every corner
      - 107.9 fC at fast_hot with 1.71 V (injector). The crossed runs miss no binding
-       row; the trim span and step stretch rows miss there (doc/crossed_corners.md)
+       row; the trim span and step stretch rows miss there (doc/crossed_corners.md).
+       The trim search run by hand at two crossings with 16 samples gives at most
+       0.076 fC of error at ss, 1.71 V, low R and C and 0.159 fC at ff, 1.89 V, high R
+       and C, but one sample at the first needs code 31, the top of the range, because
+       the span there is only 4.4 fC (Rth low, gain high)
    * - R4
      - A plain capacitor for the follower's p-well sat inside the preamp, which LVS
        refuses in a drawn cell.

@@ -42,7 +42,7 @@ def main():
     axes[0][0].set_ylabel("mV")
     axes[1][0].set_ylabel("HIT (V)")
     axes[0][0].legend(fontsize=8)
-    figure.suptitle("dobtoa channel bench, typical corner, schematic", fontsize=10)
+    figure.suptitle("dobtoa channel bench, typical corner, preamp and disc_front extracted", fontsize=10)
     figure.tight_layout()
     out = ROOT / "doc/channel_typical.png"
     figure.savefig(out, dpi=90)

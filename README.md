@@ -118,7 +118,10 @@ the strobe with 3.14 ns of time over threshold (channel bench, typical, extracte
 
 The crossed corners (slow transistors at 1.89 V and fast ones at 1.71 V, each with the
 resistors and capacitors at both extremes) are run outside CI by `make crossed`, which
-writes `doc/crossed_corners.md`.
+writes `doc/crossed_corners.md`. No binding row misses there. The trim span falls to
+4.4 fC where the poly resistors are low and the gain is high (ss, low R and C), because
+the unit current comes from IREF and does not follow the resistor, and a trim search at
+that crossing used code 31 for one of 16 samples.
 
 ![PA_OUT, VREF and HIT at typical](doc/channel_typical.png)
 

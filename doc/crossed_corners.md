@@ -23,109 +23,115 @@ A row is met only when every value of its figure lies inside its bounds. A run t
 | channel | fast_hot_1v71_rc_low | channel.hits | 2 | 2 hits | met |
 | channel | slow_cold_1v71_rc_low | channel.hits | 2 | 2 hits | met |
 | channel | fast_hot_1v89_rc_high | channel.hits | 2 | 2 hits | met |
-| frontend | slow_cold_1v89_rc_high | frontend.jitter_10fc_ps | 16.05 | at most 45 ps | met |
-| frontend | slow_cold_1v89_rc_high | frontend.jitter_10fc_ps | 16.05 | at most 25 ps (stretch) | met |
-| frontend | slow_cold_1v89_rc_high | frontend.noise_fc | 0.166 | at most 0.4 fC | met |
-| frontend | slow_cold_1v89_rc_high | frontend.rise_ns | 0.777 | at most 1 ns | met |
-| frontend | slow_cold_1v89_rc_high | frontend.jitter_4fc_ps | 34.66 | printed | printed |
-| frontend | slow_cold_1v89_rc_low | frontend.jitter_10fc_ps | 16.76 | at most 45 ps | met |
-| frontend | slow_cold_1v89_rc_low | frontend.jitter_10fc_ps | 16.76 | at most 25 ps (stretch) | met |
-| frontend | slow_cold_1v89_rc_low | frontend.noise_fc | 0.1718 | at most 0.4 fC | met |
-| frontend | slow_cold_1v89_rc_low | frontend.rise_ns | 0.7807 | at most 1 ns | met |
-| frontend | slow_cold_1v89_rc_low | frontend.jitter_4fc_ps | 36.14 | printed | printed |
-| frontend | fast_hot_1v71_rc_high | frontend.jitter_10fc_ps | 23.42 | at most 45 ps | met |
-| frontend | fast_hot_1v71_rc_high | frontend.jitter_10fc_ps | 23.42 | at most 25 ps (stretch) | met |
-| frontend | fast_hot_1v71_rc_high | frontend.noise_fc | 0.2148 | at most 0.4 fC | met |
-| frontend | fast_hot_1v71_rc_high | frontend.rise_ns | 0.9227 | at most 1 ns | met |
-| frontend | fast_hot_1v71_rc_high | frontend.jitter_4fc_ps | 52.9 | printed | printed |
-| frontend | fast_hot_1v71_rc_low | frontend.jitter_10fc_ps | 24.02 | at most 45 ps | met |
-| frontend | fast_hot_1v71_rc_low | frontend.jitter_10fc_ps | 24.02 | at most 25 ps (stretch) | met |
-| frontend | fast_hot_1v71_rc_low | frontend.noise_fc | 0.2208 | at most 0.4 fC | met |
-| frontend | fast_hot_1v71_rc_low | frontend.rise_ns | 0.9112 | at most 1 ns | met |
-| frontend | fast_hot_1v71_rc_low | frontend.jitter_4fc_ps | 54.25 | printed | printed |
-| frontend | slow_cold_1v71_rc_low | frontend.jitter_10fc_ps | 17.29 | at most 45 ps | met |
-| frontend | slow_cold_1v71_rc_low | frontend.jitter_10fc_ps | 17.29 | at most 25 ps (stretch) | met |
-| frontend | slow_cold_1v71_rc_low | frontend.noise_fc | 0.1737 | at most 0.4 fC | met |
-| frontend | slow_cold_1v71_rc_low | frontend.rise_ns | 0.802 | at most 1 ns | met |
-| frontend | slow_cold_1v71_rc_low | frontend.jitter_4fc_ps | 37.42 | printed | printed |
-| frontend | fast_hot_1v89_rc_high | frontend.jitter_10fc_ps | 22.71 | at most 45 ps | met |
-| frontend | fast_hot_1v89_rc_high | frontend.jitter_10fc_ps | 22.71 | at most 25 ps (stretch) | met |
-| frontend | fast_hot_1v89_rc_high | frontend.noise_fc | 0.2127 | at most 0.4 fC | met |
-| frontend | fast_hot_1v89_rc_high | frontend.rise_ns | 0.9006 | at most 1 ns | met |
-| frontend | fast_hot_1v89_rc_high | frontend.jitter_4fc_ps | 51.13 | printed | printed |
-| loop | slow_cold_1v89_rc_high | loop.phase_margin_deg | 59.67 | at least 45 deg | met |
-| loop | slow_cold_1v89_rc_low | loop.phase_margin_deg | 64.25 | at least 45 deg | met |
+| frontend | slow_cold_1v89_rc_high | frontend.jitter_10fc_ps | 15.96 | at most 45 ps | met |
+| frontend | slow_cold_1v89_rc_high | frontend.jitter_10fc_ps | 15.96 | at most 25 ps (stretch) | met |
+| frontend | slow_cold_1v89_rc_high | frontend.noise_fc | 0.1657 | at most 0.4 fC | met |
+| frontend | slow_cold_1v89_rc_high | frontend.rise_ns | 0.7744 | at most 1 ns | met |
+| frontend | slow_cold_1v89_rc_high | frontend.jitter_4fc_ps | 34.47 | printed | printed |
+| frontend | slow_cold_1v89_rc_low | frontend.jitter_10fc_ps | 16.66 | at most 45 ps | met |
+| frontend | slow_cold_1v89_rc_low | frontend.jitter_10fc_ps | 16.66 | at most 25 ps (stretch) | met |
+| frontend | slow_cold_1v89_rc_low | frontend.noise_fc | 0.1714 | at most 0.4 fC | met |
+| frontend | slow_cold_1v89_rc_low | frontend.rise_ns | 0.7784 | at most 1 ns | met |
+| frontend | slow_cold_1v89_rc_low | frontend.jitter_4fc_ps | 35.92 | printed | printed |
+| frontend | fast_hot_1v71_rc_high | frontend.jitter_10fc_ps | 23.26 | at most 45 ps | met |
+| frontend | fast_hot_1v71_rc_high | frontend.jitter_10fc_ps | 23.26 | at most 25 ps (stretch) | met |
+| frontend | fast_hot_1v71_rc_high | frontend.noise_fc | 0.2141 | at most 0.4 fC | met |
+| frontend | fast_hot_1v71_rc_high | frontend.rise_ns | 0.9191 | at most 1 ns | met |
+| frontend | fast_hot_1v71_rc_high | frontend.jitter_4fc_ps | 52.52 | printed | printed |
+| frontend | fast_hot_1v71_rc_low | frontend.jitter_10fc_ps | 23.82 | at most 45 ps | met |
+| frontend | fast_hot_1v71_rc_low | frontend.jitter_10fc_ps | 23.82 | at most 25 ps (stretch) | met |
+| frontend | fast_hot_1v71_rc_low | frontend.noise_fc | 0.2197 | at most 0.4 fC | met |
+| frontend | fast_hot_1v71_rc_low | frontend.rise_ns | 0.9079 | at most 1 ns | met |
+| frontend | fast_hot_1v71_rc_low | frontend.jitter_4fc_ps | 53.79 | printed | printed |
+| frontend | slow_cold_1v71_rc_low | frontend.jitter_10fc_ps | 17.19 | at most 45 ps | met |
+| frontend | slow_cold_1v71_rc_low | frontend.jitter_10fc_ps | 17.19 | at most 25 ps (stretch) | met |
+| frontend | slow_cold_1v71_rc_low | frontend.noise_fc | 0.1733 | at most 0.4 fC | met |
+| frontend | slow_cold_1v71_rc_low | frontend.rise_ns | 0.7998 | at most 1 ns | met |
+| frontend | slow_cold_1v71_rc_low | frontend.jitter_4fc_ps | 37.19 | printed | printed |
+| frontend | fast_hot_1v89_rc_high | frontend.jitter_10fc_ps | 22.56 | at most 45 ps | met |
+| frontend | fast_hot_1v89_rc_high | frontend.jitter_10fc_ps | 22.56 | at most 25 ps (stretch) | met |
+| frontend | fast_hot_1v89_rc_high | frontend.noise_fc | 0.212 | at most 0.4 fC | met |
+| frontend | fast_hot_1v89_rc_high | frontend.rise_ns | 0.897 | at most 1 ns | met |
+| frontend | fast_hot_1v89_rc_high | frontend.jitter_4fc_ps | 50.77 | printed | printed |
+| loop | slow_cold_1v89_rc_high | loop.phase_margin_deg | 59.79 | at least 45 deg | met |
+| loop | slow_cold_1v89_rc_low | loop.phase_margin_deg | 64.37 | at least 45 deg | met |
 | loop | fast_hot_1v71_rc_high | loop.phase_margin_deg | 117.5 | at least 45 deg | met |
 | loop | fast_hot_1v71_rc_low | loop.phase_margin_deg | 107.5 | at least 45 deg | met |
-| loop | slow_cold_1v71_rc_low | loop.phase_margin_deg | 67.24 | at least 45 deg | met |
-| loop | fast_hot_1v89_rc_high | loop.phase_margin_deg | 110.8 | at least 45 deg | met |
-| replica | slow_cold_1v89_rc_high | replica.phase_margin_deg | 69.98 | at least 45 deg | met |
-| replica | slow_cold_1v89_rc_low | replica.phase_margin_deg | 77.88 | at least 45 deg | met |
-| replica | fast_hot_1v71_rc_high | replica.phase_margin_deg | 87 | at least 45 deg | met |
-| replica | fast_hot_1v71_rc_low | replica.phase_margin_deg | 93.83 | at least 45 deg | met |
-| replica | slow_cold_1v71_rc_low | replica.phase_margin_deg | 77.29 | at least 45 deg | met |
-| replica | fast_hot_1v89_rc_high | replica.phase_margin_deg | 87.68 | at least 45 deg | met |
-| dac | slow_cold_1v89_rc_high | dac.span_fc | 6.169 | at least 6 fC (stretch) | met |
-| dac | slow_cold_1v89_rc_high | dac.step_fc | 0.1991 | at most 0.2 fC (stretch) | met |
-| dac | slow_cold_1v89_rc_low | dac.span_fc | 4.402 | at least 6 fC (stretch) | missed |
-| dac | slow_cold_1v89_rc_low | dac.step_fc | 0.142 | at most 0.2 fC (stretch) | met |
-| dac | fast_hot_1v71_rc_high | dac.span_fc | 9.238 | at least 6 fC (stretch) | met |
-| dac | fast_hot_1v71_rc_high | dac.step_fc | 0.2981 | at most 0.2 fC (stretch) | missed |
+| loop | slow_cold_1v71_rc_low | loop.phase_margin_deg | 67.35 | at least 45 deg | met |
+| loop | fast_hot_1v89_rc_high | loop.phase_margin_deg | 111 | at least 45 deg | met |
+| replica | slow_cold_1v89_rc_high | replica.phase_margin_deg | 69.52 | at least 45 deg | met |
+| replica | slow_cold_1v89_rc_low | replica.phase_margin_deg | 77.47 | at least 45 deg | met |
+| replica | fast_hot_1v71_rc_high | replica.phase_margin_deg | 86.66 | at least 45 deg | met |
+| replica | fast_hot_1v71_rc_low | replica.phase_margin_deg | 93.66 | at least 45 deg | met |
+| replica | slow_cold_1v71_rc_low | replica.phase_margin_deg | 76.89 | at least 45 deg | met |
+| replica | fast_hot_1v89_rc_high | replica.phase_margin_deg | 87.33 | at least 45 deg | met |
+| dac | slow_cold_1v89_rc_high | dac.span_fc | 6.172 | at least 6 fC (stretch) | met |
+| dac | slow_cold_1v89_rc_high | dac.step_fc | 0.1992 | at most 0.2 fC (stretch) | met |
+| dac | slow_cold_1v89_rc_low | dac.span_fc | 4.404 | at least 6 fC (stretch) | missed |
+| dac | slow_cold_1v89_rc_low | dac.step_fc | 0.1421 | at most 0.2 fC (stretch) | met |
+| dac | fast_hot_1v71_rc_high | dac.span_fc | 9.241 | at least 6 fC (stretch) | met |
+| dac | fast_hot_1v71_rc_high | dac.step_fc | 0.2982 | at most 0.2 fC (stretch) | missed |
 | dac | fast_hot_1v71_rc_low | dac.span_fc | 6.873 | at least 6 fC (stretch) | met |
 | dac | fast_hot_1v71_rc_low | dac.step_fc | 0.2218 | at most 0.2 fC (stretch) | missed |
 | dac | slow_cold_1v71_rc_low | dac.span_fc | 4.415 | at least 6 fC (stretch) | missed |
 | dac | slow_cold_1v71_rc_low | dac.step_fc | 0.1425 | at most 0.2 fC (stretch) | met |
-| dac | fast_hot_1v89_rc_high | dac.span_fc | 9.273 | at least 6 fC (stretch) | met |
+| dac | fast_hot_1v89_rc_high | dac.span_fc | 9.272 | at least 6 fC (stretch) | met |
 | dac | fast_hot_1v89_rc_high | dac.step_fc | 0.2992 | at most 0.2 fC (stretch) | missed |
+| injector | slow_cold_1v89_rc_high | injector.q_max_fc | 159.2 | at least 100 fC | met |
 | injector | slow_cold_1v89_rc_high | injector.q_max_fc | 159.2 | at least 100 fC | met |
 | injector | slow_cold_1v89_rc_high | injector.q_1fc_fc | 1.146 | 0.8 to 1.2 fC | met |
 | injector | slow_cold_1v89_rc_high | injector.rise_ns | 1.183 (1.147 to 1.183) | 0.5 to 1.5 ns | met |
 | injector | slow_cold_1v89_rc_low | injector.q_max_fc | 119.3 | at least 100 fC | met |
+| injector | slow_cold_1v89_rc_low | injector.q_max_fc | 119.3 | at least 100 fC | met |
 | injector | slow_cold_1v89_rc_low | injector.q_1fc_fc | 0.8588 | 0.8 to 1.2 fC | met |
 | injector | slow_cold_1v89_rc_low | injector.rise_ns | 0.6939 (0.6939 to 0.7598) | 0.5 to 1.5 ns | met |
+| injector | fast_hot_1v71_rc_high | injector.q_max_fc | 144 | at least 100 fC | met |
 | injector | fast_hot_1v71_rc_high | injector.q_max_fc | 144 | at least 100 fC | met |
 | injector | fast_hot_1v71_rc_high | injector.q_1fc_fc | 1.146 | 0.8 to 1.2 fC | met |
 | injector | fast_hot_1v71_rc_high | injector.rise_ns | 1.307 (1.246 to 1.307) | 0.5 to 1.5 ns | met |
 | injector | fast_hot_1v71_rc_low | injector.q_max_fc | 107.9 | at least 100 fC | met |
+| injector | fast_hot_1v71_rc_low | injector.q_max_fc | 107.9 | at least 100 fC | met |
 | injector | fast_hot_1v71_rc_low | injector.q_1fc_fc | 0.8588 | 0.8 to 1.2 fC | met |
 | injector | fast_hot_1v71_rc_low | injector.rise_ns | 0.7524 (0.7524 to 0.8315) | 0.5 to 1.5 ns | met |
+| injector | slow_cold_1v71_rc_low | injector.q_max_fc | 107.9 | at least 100 fC | met |
 | injector | slow_cold_1v71_rc_low | injector.q_max_fc | 107.9 | at least 100 fC | met |
 | injector | slow_cold_1v71_rc_low | injector.q_1fc_fc | 0.8588 | 0.8 to 1.2 fC | met |
 | injector | slow_cold_1v71_rc_low | injector.rise_ns | 0.7149 (0.7149 to 0.8198) | 0.5 to 1.5 ns | met |
 | injector | fast_hot_1v89_rc_high | injector.q_max_fc | 159.2 | at least 100 fC | met |
+| injector | fast_hot_1v89_rc_high | injector.q_max_fc | 159.2 | at least 100 fC | met |
 | injector | fast_hot_1v89_rc_high | injector.q_1fc_fc | 1.146 | 0.8 to 1.2 fC | met |
 | injector | fast_hot_1v89_rc_high | injector.rise_ns | 1.268 (1.227 to 1.268) | 0.5 to 1.5 ns | met |
-| power | slow_cold_1v89_rc_high | power.power_mw | 3.395 | at most 7 mW (typical only) | met |
-| power | slow_cold_1v89_rc_high | power.current_ma | 1.796 | at most 1.95 mA (stretch, typical only) | met |
-| power | slow_cold_1v89_rc_high | power.powerdown_ua | 0.5243 | at most 2 uA (fast_hot only) | met |
-| power | slow_cold_1v89_rc_low | power.power_mw | 3.393 | at most 7 mW (typical only) | met |
-| power | slow_cold_1v89_rc_low | power.current_ma | 1.795 | at most 1.95 mA (stretch, typical only) | met |
-| power | slow_cold_1v89_rc_low | power.powerdown_ua | 0.5313 | at most 2 uA (fast_hot only) | met |
-| power | fast_hot_1v71_rc_high | power.power_mw | 2.982 | at most 7 mW (typical only) | met |
-| power | fast_hot_1v71_rc_high | power.current_ma | 1.744 | at most 1.95 mA (stretch, typical only) | met |
-| power | fast_hot_1v71_rc_high | power.powerdown_ua | 1.094 | at most 2 uA (fast_hot only) | met |
-| power | fast_hot_1v71_rc_low | power.power_mw | 2.984 | at most 7 mW (typical only) | met |
-| power | fast_hot_1v71_rc_low | power.current_ma | 1.745 | at most 1.95 mA (stretch, typical only) | met |
-| power | fast_hot_1v71_rc_low | power.powerdown_ua | 1.033 | at most 2 uA (fast_hot only) | met |
-| power | slow_cold_1v71_rc_low | power.power_mw | 2.929 | at most 7 mW (typical only) | met |
-| power | slow_cold_1v71_rc_low | power.current_ma | 1.713 | at most 1.95 mA (stretch, typical only) | met |
-| power | slow_cold_1v71_rc_low | power.powerdown_ua | 0.4564 | at most 2 uA (fast_hot only) | met |
-| power | fast_hot_1v89_rc_high | power.power_mw | 3.425 | at most 7 mW (typical only) | met |
-| power | fast_hot_1v89_rc_high | power.current_ma | 1.812 | at most 1.95 mA (stretch, typical only) | met |
-| power | fast_hot_1v89_rc_high | power.powerdown_ua | 1.186 | at most 2 uA (fast_hot only) | met |
+| power | slow_cold_1v89_rc_high | power.power_mw | 3.377 | at most 7 mW (typical only) | met |
+| power | slow_cold_1v89_rc_high | power.current_ma | 1.787 | at most 1.95 mA (stretch, typical only) | met |
+| power | slow_cold_1v89_rc_high | power.powerdown_ua | 0.5258 | at most 2 uA (fast_hot only) | met |
+| power | slow_cold_1v89_rc_low | power.power_mw | 3.375 | at most 7 mW (typical only) | met |
+| power | slow_cold_1v89_rc_low | power.current_ma | 1.786 | at most 1.95 mA (stretch, typical only) | met |
+| power | slow_cold_1v89_rc_low | power.powerdown_ua | 0.529 | at most 2 uA (fast_hot only) | met |
+| power | fast_hot_1v71_rc_high | power.power_mw | 2.965 | at most 7 mW (typical only) | met |
+| power | fast_hot_1v71_rc_high | power.current_ma | 1.734 | at most 1.95 mA (stretch, typical only) | met |
+| power | fast_hot_1v71_rc_high | power.powerdown_ua | 1.09 | at most 2 uA (fast_hot only) | met |
+| power | fast_hot_1v71_rc_low | power.power_mw | 2.967 | at most 7 mW (typical only) | met |
+| power | fast_hot_1v71_rc_low | power.current_ma | 1.735 | at most 1.95 mA (stretch, typical only) | met |
+| power | fast_hot_1v71_rc_low | power.powerdown_ua | 1.032 | at most 2 uA (fast_hot only) | met |
+| power | slow_cold_1v71_rc_low | power.power_mw | 2.913 | at most 7 mW (typical only) | met |
+| power | slow_cold_1v71_rc_low | power.current_ma | 1.703 | at most 1.95 mA (stretch, typical only) | met |
+| power | slow_cold_1v71_rc_low | power.powerdown_ua | 0.441 | at most 2 uA (fast_hot only) | met |
+| power | fast_hot_1v89_rc_high | power.power_mw | 3.406 | at most 7 mW (typical only) | met |
+| power | fast_hot_1v89_rc_high | power.current_ma | 1.802 | at most 1.95 mA (stretch, typical only) | met |
+| power | fast_hot_1v89_rc_high | power.powerdown_ua | 1.184 | at most 2 uA (fast_hot only) | met |
 | supply | slow_cold_1v89_rc_high | supply.hits | 0 | 0 | met |
-| supply | slow_cold_1v89_rc_high | supply.excursion_fc | 0.4618 | printed | printed |
+| supply | slow_cold_1v89_rc_high | supply.excursion_fc | 0.4672 | printed | printed |
 | supply | slow_cold_1v89_rc_low | supply.hits | 0 | 0 | met |
-| supply | slow_cold_1v89_rc_low | supply.excursion_fc | 0.7283 | printed | printed |
+| supply | slow_cold_1v89_rc_low | supply.excursion_fc | 0.7309 | printed | printed |
 | supply | fast_hot_1v71_rc_high | supply.hits | 0 | 0 | met |
-| supply | fast_hot_1v71_rc_high | supply.excursion_fc | 0.6581 | printed | printed |
+| supply | fast_hot_1v71_rc_high | supply.excursion_fc | 0.6579 | printed | printed |
 | supply | fast_hot_1v71_rc_low | supply.hits | 0 | 0 | met |
-| supply | fast_hot_1v71_rc_low | supply.excursion_fc | 0.9328 | printed | printed |
+| supply | fast_hot_1v71_rc_low | supply.excursion_fc | 0.9409 | printed | printed |
 | supply | slow_cold_1v71_rc_low | supply.hits | 0 | 0 | met |
-| supply | slow_cold_1v71_rc_low | supply.excursion_fc | 0.7825 | printed | printed |
+| supply | slow_cold_1v71_rc_low | supply.excursion_fc | 0.7815 | printed | printed |
 | supply | fast_hot_1v89_rc_high | supply.hits | 0 | 0 | met |
-| supply | fast_hot_1v89_rc_high | supply.excursion_fc | 0.657 | printed | printed |
+| supply | fast_hot_1v89_rc_high | supply.excursion_fc | 0.6582 | printed | printed |
 
-Of 60 binding results, 60 are met and 0 missed. Another 5 stretch or named-corner results missed.
+Of 66 binding results, 66 are met and 0 missed. Another 5 stretch or named-corner results missed.
 
-These figures come from `python3 -m dobtoa.crossed`, which ran `signoff sim benches/crossed.toml` 48 times (8 benches at 6 corners, 4 at a time, one ngspice thread each) with preamp and disc_front from their extracted layouts (C only) and the other blocks from the schematic. The runs took 8 min 40 s of wall time and 33 min 49 s added up. Each run's folder is build/crossed/BENCH_CORNER, and its log is build/crossed/BENCH_CORNER.log.
+These figures come from `python3 -m dobtoa.crossed`, which ran `signoff sim benches/crossed.toml` 48 times (8 benches at 6 corners, 4 at a time, one ngspice thread each) with preamp and disc_front from their extracted layouts (C only) and the other blocks from the schematic. The runs took 9 min 22 s of wall time and 36 min 52 s added up. Each run's folder is build/crossed/BENCH_CORNER, and its log is build/crossed/BENCH_CORNER.log.

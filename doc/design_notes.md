@@ -191,3 +191,35 @@ VCAL = 1 fC / 73.5 fF (13.6 mV) and lies between 0.86 and 1.15 fC. The edge resi
 shortened from l = 9.5 to 8.2 um and the bottom-plate load scaled to 4.5 fF, which keeps the
 rise time between 0.69 and 1.31 ns over the locked and crossed corners (`make crossed`,
 doc/crossed_corners.md).
+
+## First-stage gain fell by a fifth with the stage extracted
+The first drawing of disc_front gave a gain of 4.20 at 1 GHz at fast_hot against 5.24 on
+the schematic and the 4.5 of its own row (disc_gain bench). The folding nodes XP and XN
+carried 48 fF of wiring each: 16.8 fF to TAIL, which is an AC ground through its bypass,
+9.6 fF to each other, which counts twice for the differential signal, and 9.3 fF to VSSA.
+The sink drains had been joined by parallel metal2 straps a micron apart over a fine
+P N N P interleave. The sinks are now cross-coupled in half rows, each half strapped on
+metal3 at the outer edge of its row with the ground straps between, and the two links
+cross once on metal4. The quad's drain stripes are local interconnect, tapped once, and
+the TAIL and NB routes keep clear of the straps. XP and XN fell to 22 and 23 fF, and the
+gain to 4.74 at fast_hot, 5.92 at typical and 7.42 at slow_cold.
+
+## Replica bleed gate mismatched against the preamplifier's
+The replica's bleed gate came from a local mirror (an NMOS unit and a narrow PMOS diode)
+while the preamplifier's came from the bias block. The two narrow diodes mismatch by about
+6 % in current each, and the bleed carries five sevenths of the input current, so the
+replica and the input device sat at different current densities. That put about 3 mV of
+sigma between Vbase and the baseline. The replica bleed now takes the preamplifier's own
+line VBPB_PA, and the local mirror is gone (10 uA saved). A 64-sample DC run on the
+schematic gives 3.9 mV of sigma between VREF and the baseline at code 16, against 4.8 mV
+before. The spread before trim is still printed at 1.10 to 1.55 fC over 16 samples (trim,
+extracted core), above the 0.7 fC of the error table. The remaining terms are the replica
+input device (3.3 mV), the disc_front pair (2.4 mV) and the DAC (0.7 mV), about 4.6 mV or
+0.7 fC. A regression of 16 samples gives 0.151 fC per mV of DC offset with a correlation of
+0.89, so the 16-sample figures are mostly the spread of the draw.
+
+## Wake-up bench ten times slower on the extracted core
+The extracted preamp and disc_front carry every finger as its own device and about 150
+coupling capacitors, and the 2.5 us wake-up transient with a 50 ps step took about 15
+minutes a corner instead of 1.5. The run fits the CI budget because the three corners run
+in parallel, but it is the longest single run of the sign-off.
