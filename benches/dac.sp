@@ -5,19 +5,11 @@ dobtoa dac: threshold span and step of the trim DAC
 
 .include $ROOT/benches/supplies.spice
 
-* static pins, injector idle
-* The code loop below sets the trim drivers.
-.include $ROOT/benches/pins.spice
-Rcal 0 cal 200
-Rcal_en 0 cal_en 200
-Rvcal 0 vcal 100
+.include $ROOT/benches/harness.spice
 
 * pad: 4 pF and a 4 fC drift pulse leaving IN
 Cpad in 0 4p
 Ipad in 0 pwl(0 0 {tpad} 0 {tpad+10p} {2*qpad/500p} {tpad+500p} 0)
-
-Xch in hit iref en_bias en_pa en_disc hit_en trim4 trim3 trim2 trim1 trim0
-+ cal cal_en vcal vdda 0 channel
 
 .control
 set num_threads=1

@@ -8,20 +8,13 @@ dobtoa frontend: noise, rise time and jitter estimate at PA_OUT
 
 .include $ROOT/benches/supplies.spice
 
-* static pins, injector idle
-.include $ROOT/benches/pins.spice
-Rcal 0 cal 200
-Rcal_en 0 cal_en 200
-Rvcal 0 vcal 100
+.include $ROOT/benches/harness.spice
 
 * pad: 4 pF and two drift pulses leaving IN, 10 fC then 4 fC
 * Each pulse rises in 10 ps and falls linearly to zero at 500 ps.
 Cpad in 0 4p
 Ipad in 0 dc 0 ac 1 pwl(0 0 {tbig} 0 {tbig+10p} {2*qbig/500p} {tbig+500p} 0
 + {tsmall} 0 {tsmall+10p} {2*qsmall/500p} {tsmall+500p} 0)
-
-Xch in hit iref en_bias en_pa en_disc hit_en trim4 trim3 trim2 trim1 trim0
-+ cal cal_en vcal vdda 0 channel
 
 * check resistor of the drawn feedback resistor's model, 1 kHz to 1 MHz
 * It must show about 18 uV of thermal noise, 4kTR over 1 MHz at 20 kOhm.

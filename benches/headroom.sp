@@ -3,15 +3,9 @@ dobtoa headroom: cascode node and every tail's margin over Vdsat
 
 .include $ROOT/benches/supplies.spice
 
-* static pins, injector idle
-.include $ROOT/benches/pins.spice
-Rcal 0 cal 200
-Rcal_en 0 cal_en 200
-Rvcal 0 vcal 100
+.include $ROOT/benches/harness.spice
 
 Cpad in 0 4p
-Xch in hit iref en_bias en_pa en_disc hit_en trim4 trim3 trim2 trim1 trim0
-+ cal cal_en vcal vdda 0 channel
 
 .control
 set num_threads=1

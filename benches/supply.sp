@@ -9,18 +9,11 @@ Vsup vsup 0 pwl(0 {vdd} 20n {vdd} {20n+edge} {vdd+step} 60n {vdd+step} {60n+edge
 Vdda vsup vdda 0
 .include $ROOT/benches/reference.spice
 
-* static pins, injector idle
-.include $ROOT/benches/pins.spice
-Rcal 0 cal 200
-Rcal_en 0 cal_en 200
-Rvcal 0 vcal 100
+.include $ROOT/benches/harness.spice
 
 * pad: 4 pF and a 4 fC drift pulse after the steps, for the gain
 Cpad in 0 4p
 Ipad in 0 pwl(0 0 {tpad} 0 {tpad+50p} {2*qpad/550p} {tpad+550p} 0)
-
-Xch in hit iref en_bias en_pa en_disc hit_en trim4 trim3 trim2 trim1 trim0
-+ cal cal_en vcal vdda 0 channel
 
 .control
 set num_threads=1

@@ -5,19 +5,13 @@ dobtoa tot: time over threshold from 4 to 100 fC at trim code 16
 
 .include $ROOT/benches/supplies.spice
 
-* static pins, calibration idle
-.include $ROOT/benches/pins.spice
-Rcal_lvl 0 vcal 100
-Rcal_en 0 cal_en 200
-Rcal 0 cal 200
+.include $ROOT/benches/harness.spice
 
 * pad: 4 pF and a 500 ps drift current of area qfc leaving IN
 Cpad in 0 4p
 Ipad in 0 pwl(0 0 {tpad} 0 {tpad+50p} {2*qfc*1e-15/550p} {tpad+550p} 0)
 
 * HIT drives one kit inverter
-Xch in hit iref en_bias en_pa en_disc hit_en trim4 trim3 trim2 trim1 trim0
-+ cal cal_en vcal vdda 0 channel
 XLn hit_load hit 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLp hit_load hit vsup vsup sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -19,15 +19,9 @@ DECK = """dobtoa replica: loop gain of the trim DAC replica, broken at the repli
 
 .include {root}/benches/supplies.spice
 
-* static pins, injector idle
-.include {root}/benches/pins.spice
-Rcal 0 cal 200
-Rcal_en 0 cal_en 200
-Rvcal 0 vcal 100
+.include {root}/benches/harness.spice
 
 Cpad in 0 4p
-Xch in hit iref en_bias en_pa en_disc hit_en trim4 trim3 trim2 trim1 trim0
-+ cal cal_en vcal vdda 0 channel
 
 * injection at the replica gate, voltage in series and current into the gate
 Vinj xch.xdac.vgate xch.xdac.vbase dc 0 ac 1
@@ -52,7 +46,6 @@ wrdata injection.txt tv_re tv_im ti_re ti_im
 .end
 """
 
-
 def open_loop(netlist):
     """Move the replica's gate off VBASE onto its own net VGATE inside trim_dac."""
     start = re.search(r"^\.subckt\s+trim_dac\b", netlist, re.IGNORECASE | re.MULTILINE)
@@ -66,7 +59,6 @@ def open_loop(netlist):
     if count != 1:
         raise ValueError(f"expected one replica device on VBASE, found {count}")
     return netlist.replace(body, opened)
-
 
 def read_injection(path):
     """Frequency and the complex Tv and Ti from the wrdata file."""
@@ -87,7 +79,6 @@ def read_injection(path):
     if np.any(table[:, 0::2] != freq[:, None]):
         raise ValueError(f"{path}: frequency columns disagree")
     return freq, table[:, 1] + 1j * table[:, 3], table[:, 5] + 1j * table[:, 7]
-
 
 def main():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
@@ -122,7 +113,6 @@ def main():
     print(f"phase_margin_deg = {margin:.3f}")
     print(f"unity_mhz = {unity / 1e6:.3f}")
     print(f"dc_loop_gain = {abs(loop[0]):.3f}")
-
 
 if __name__ == "__main__":
     main()

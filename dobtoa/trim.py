@@ -20,21 +20,14 @@ DECK = """dobtoa trim search
 
 .include {root}/benches/supplies.spice
 
-* static pins, trim code from the parameter code
-.include {root}/benches/pins.spice
-Rcal_lvl 0 vcal 100
-Rcal_en 0 cal_en 200
-Rcal 0 cal 200
+.include {root}/benches/harness.spice
 
 * pad: 4 pF and a 500 ps drift current leaving IN at 5 ns
 Cpad in 0 4p
 Ipad in 0 pwl(0 0 5n 0 5.05n {{2*qpad/550p}} 5.55n 0)
 
-Xch in hit iref en_bias en_pa en_disc hit_en trim4 trim3 trim2 trim1 trim0
-+ cal cal_en vcal vdda 0 channel
 .end
 """
-
 
 def bisect_threshold(hits_at, low, high, steps):
     """Smallest charge that gives a hit, by bisection between low and high (fC)."""
@@ -49,7 +42,6 @@ def bisect_threshold(hits_at, low, high, steps):
         else:
             low = middle
     return 0.5 * (low + high)
-
 
 def trim_search(threshold_at, target=TARGET_FC, mid=MID_CODE, lsb=LSB_GUESS_FC, codes=CODES, rounds=4):
     """Pick the code whose threshold lies closest to target; the threshold rises with the code."""
@@ -83,7 +75,6 @@ def trim_search(threshold_at, target=TARGET_FC, mid=MID_CODE, lsb=LSB_GUESS_FC, 
         measure(neighbour)
         best = min(measured, key=lambda c: abs(measured[c] - target))
     return best, measured[best], measure(mid), measured
-
 
 class ChannelThreshold:
     """Effective threshold of the channel in one ngspice process."""
@@ -130,7 +121,6 @@ class ChannelThreshold:
                 break
         return bisect_threshold(lambda q: self.hits_at(q, code), low, high, steps)
 
-
 def main():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -168,7 +158,6 @@ def main():
     print(f"untrimmed_fc = {untrimmed:.4f}")
     print(f"threshold_error_fc = {abs(threshold - TARGET_FC):.4f}")
     print(f"transients = {channel.transients}")
-
 
 if __name__ == "__main__":
     main()
