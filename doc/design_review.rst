@@ -94,7 +94,7 @@ which was run on cases of its own.
      - About 16 transients a sample from a secant search on measured
        thresholds, and faults aimed at rows of 3 runs or fewer.
      - CPU time of each bench, the whole CI time
-     - about 17 CPU s a sample with 21 transients; the whole signoff run takes 4.2 min on 8 cores (25 CPU min)
+     - 40 to 100 CPU s a sample with 14 to 38 transients on the extracted core; the whole .ci/run takes 18.4 min on 8 cores (115 CPU min), of which the wake-up and tot runs (4.5 to 5 CPU min each) are the longest
    * - DR10
      - The noise budget left out the PMOS load, which brings the noise to 0.32
        to 0.35 fC at 70 C before the follower and bias lines.
