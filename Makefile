@@ -31,7 +31,7 @@ $(BUILD)/rtl/wake_cosim.vvp: rtl/wake_cosim.sv rtl/wake_sequencer.sv
 # draw the core in Magic
 layout: $(CELLS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	mkdir -p $(BUILD)/layout
 	$(MAGIC) $<
 

@@ -6,9 +6,8 @@ import re
 import subprocess
 import sys
 
-import numpy as np
-
 from dobtoa.loopgain import double_injection, phase_margin
+from dobtoa.measure import read_table
 
 GATE_LINE = re.compile(r"^(XMrep\s+\S+\s+)VBASE(\s+.*)$", re.IGNORECASE | re.MULTILINE)
 
@@ -62,23 +61,9 @@ def open_loop(netlist):
 
 def read_injection(path):
     """Frequency and the complex Tv and Ti from the wrdata file."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    if not path.read_text().strip():
-        raise ValueError(f"{path}: empty")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError:
-        raise ValueError(f"{path}: non-numeric field") from None
-    if table.size == 0 or table.shape[1] != 8:
-        raise ValueError(f"{path}: {table.shape[1]} columns, expected 8")
-    freq = table[:, 0]
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: non-finite value")
-    if np.any(table[:, 0::2] != freq[:, None]):
-        raise ValueError(f"{path}: frequency columns disagree")
-    return freq, table[:, 1] + 1j * table[:, 3], table[:, 5] + 1j * table[:, 7]
+    freq, vectors = read_table(path, ["tv_re", "tv_im", "ti_re", "ti_im"])
+    return freq, vectors["tv_re"] + 1j * vectors["tv_im"], vectors["ti_re"] + 1j * vectors["ti_im"]
+
 
 def main():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]

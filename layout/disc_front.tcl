@@ -1,9 +1,6 @@
 # Discriminator first stage layout
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 proc hwire {layer y x1 x2 {width 0.36}} {
     set h [expr {$width / 2.0}]
@@ -15,27 +12,14 @@ proc vwire {layer x y1 y2 {width 0.4}} {
     rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
 }
 
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
+# Stack vias
+proc via1 {x y} {stack $x $y via1 0.13 {m1 0.16 0.16} {m2 0.16 0.16}}
+proc via2 {x y} {stack $x $y via2 0.14 {m2 0.19 0.19} {m3 0.19 0.19}}
+proc via3 {x y} {stack $x $y via3 0.16 {m3 0.25 0.25} {m4 0.2 0.2}}
 
 # Contact a bare local-interconnect stripe up to metal2
 proc tap {x y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    patch mcon $x $y 0.085
     via1 $x $y
 }
 
@@ -49,13 +33,6 @@ proc place {name device x y args} {
     set halfw [expr {[magic::i2u [expr {[lindex $b 2] - [lindex $b 0]}]] / 2.0}]
     set halfh [expr {[magic::i2u [expr {[lindex $b 3] - [lindex $b 1]}]] / 2.0}]
     move to [format %.3fum [expr {$x - $halfw}]] [format %.3fum [expr {$y - $halfh}]]
-}
-
-# Label a net on metal, as a port when asked
-proc tag {net layer x y {port 0}} {
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $net c $layer
-    if {$port} {port make}
 }
 
 puts "disc_front: placing devices"

@@ -4,28 +4,12 @@ load preamp -silent
 units microns
 snap internal
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
+# Stack vias, landings sized for the bus pitches here
+proc via1 {x y} {stack $x $y via1 0.13 {m1 0.13 0.16} {m2 0.13 0.16}}
+proc via2 {x y} {stack $x $y via2 0.14 {m2 0.14 0.185} {m3 0.25 0.25}}
+proc via3 {x y} {stack $x $y via3 0.16 {m3 0.25 0.25} {m4 0.25 0.25}}
 
 # Place a generated device with its center at x y
 proc device {name type x y args} {
@@ -50,12 +34,6 @@ proc bus {x0 pitch first last y} {
     }
     rect m2 [expr {$x0 + $first * $pitch - 0.13}] [expr {$y - 0.16}] \
         [expr {$x0 + $last * $pitch + 0.13}] [expr {$y + 0.16}]
-}
-
-proc pin {name layer x y {port 1}} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    if {$port} {port make}
 }
 
 # Set the device centers
@@ -181,16 +159,16 @@ rect m1 [expr {$left - 4.525}] 0.145 [expr {$left - 4.295}] [expr {$input_y + 5.
 rect m1 28.6 0.145 28.9 2.6
 
 puts "preamp: labelling ports and inner nets"
-pin IN m1 9.8 8.0
-pin PA_OUT m2 27.8 9.0
-pin VBP_PA m1 18.23 20.0
-pin VBPB_PA m1 0.5 [expr {$pfet_y - 5.14}]
-pin VBN_PA m1 29.4 [expr {$sink_y + 3.87}]
-pin VCAS m1 10.43 11.5
-pin VDDA m1 1.0 27.0
-pin VSSA m1 1.0 0.26
-pin X m2 8.6 10.9 0
-pin Y m2 17.0 17.4 0
+tag IN m1 9.8 8.0 1
+tag PA_OUT m2 27.8 9.0 1
+tag VBP_PA m1 18.23 20.0 1
+tag VBPB_PA m1 0.5 [expr {$pfet_y - 5.14}] 1
+tag VBN_PA m1 29.4 [expr {$sink_y + 3.87}] 1
+tag VCAS m1 10.43 11.5 1
+tag VDDA m1 1.0 27.0 1
+tag VSSA m1 1.0 0.26 1
+tag X m2 8.6 10.9
+tag Y m2 17.0 17.4
 
 puts "preamp: writing GDS"
 file mkdir build/layout

@@ -45,9 +45,10 @@ so the replica current never depends on the code. The replica's load and bleed g
 the preamplifier's own bias lines.
 
 PA_OUT carries about 80 % of a fast VDDA step, because the preamplifier's high-impedance
-node couples to VDDA through its PMOS load and the follower. The VREF filter capacitor
-(1.46 pF) therefore goes to VDDA, so VREF carries the same share and the discriminator
-sees little of the step (supply bench).
+node couples to VDDA through its PMOS load and the follower (supply bench, typical,
+schematic). The VREF filter capacitor (1.46 pF) therefore goes to VDDA, so VREF carries
+the same share and the discriminator sees little of the step (supply bench, every corner,
+extracted core, in the table below).
 
 ## Ports of `channel`
 
@@ -64,7 +65,7 @@ sees little of the step (supply bench).
 The wake-up sequencer (`rtl/wake_sequencer.sv`) takes CLK (40 MHz), RST_N and ENABLE. It
 raises EN_BIAS once ENABLE has passed its two-flop synchroniser, EN_PA 8 cycles later,
 EN_DISC 30 cycles after that and HIT_EN 13 cycles after that, so the channel is armed
-1.34 us after ENABLE (wakeup bench). On disable
+1.34 us after ENABLE (wakeup bench, every corner, extracted core). On disable
 HIT_EN falls first and the other enables one cycle later.
 
 ## Results
@@ -108,9 +109,11 @@ KLayout deck and in Magic's full rules, and match their schematics in LVS. The P
 model, the sequencer's own bench and reset test and the OpenROAD flow are not built yet,
 and their rows stand in `signoff/pending`.
 
-The drawn core costs some speed. On the schematic the worst rise time was 0.883 ns and the
-worst jitter at 10 fC 23.0 ps, against 0.939 ns and 23.4 ps extracted. The gain fell by
-8 %, so the threshold resistor was re-set for a 0.197 fC step at typical.
+The drawn core costs some speed. On the schematic the worst rise time is 0.855 ns and the
+worst jitter at 10 fC 22.7 ps (frontend bench, slow_cold, 70 C, schematic, run with
+`--schematic`), against 0.939 ns and 23.4 ps on the extracted core. The typical gain fell
+from 6.97 to 6.42 mV/fC (dac bench, typical, schematic and extracted core), so the
+threshold resistor was re-set for a 0.197 fC step at typical.
 
 At typical, a 10 fC pad pulse arrives at HIT 1.09 ns after the start of its drift current
 and gives 6.65 ns of time over threshold. A 4 fC calibration pulse arrives 1.87 ns after
@@ -118,10 +121,11 @@ the strobe with 3.14 ns of time over threshold (channel bench, typical, extracte
 
 The crossed corners (slow transistors at 1.89 V and fast ones at 1.71 V, each with the
 resistors and capacitors at both extremes) are run outside CI by `make crossed`, which
-writes `doc/crossed_corners.md`. No binding row misses there. The trim span falls to
-4.4 fC where the poly resistors are low and the gain is high (ss, low R and C), because
-the unit current comes from IREF and does not follow the resistor, and a trim search at
-that crossing used code 31 for one of 16 samples.
+writes `doc/crossed_corners.md` (extracted core). No binding row misses there. The trim
+span falls to 4.4 fC where the poly resistors are low and the gain is high (dac bench, ss
+at 1.71 and 1.89 V with low R and C, extracted core), because the unit current comes from
+IREF and does not follow the resistor. A trim search at ss, 1.71 V, low R and C used
+code 31 for one of 16 samples (trim bench run by hand, extracted core).
 
 ![PA_OUT, VREF and HIT at typical](doc/channel_typical.png)
 
@@ -136,7 +140,8 @@ each (`layout/preamp.tcl`, `layout/disc_front.tcl`) from the kit's device genera
 `make layout` writes their GDS into `build/layout/`. The preamplifier's input device is
 16 fingers in its own substrate ring, and the follower sits in an isolated p-well in deep
 n-well at VDDA. The p-well junction is not extracted, so `circuits/channel.spice` holds a
-57 fF stand-in from the kit's junction figures and the drawn well (163 um2, 51 um of edge).
+57 fF stand-in from the kit's junction figures and the drawn well (163 um2, 51 um of edge,
+measured on the layout).
 The first stage's input quad is one row in its own n-well at TAIL, A B B A with dummy
 fingers at both ends, and its folding sinks are cross-coupled so that XP and XN stay
 apart. Every port is labelled on metal in the top cell, and so are the inner nets X and Y

@@ -223,3 +223,14 @@ The extracted preamp and disc_front carry every finger as its own device and abo
 coupling capacitors, and the 2.5 us wake-up transient with a 50 ps step took about 15
 minutes a corner instead of 1.5. The run fits the CI budget because the three corners run
 in parallel, but it is the longest single run of the sign-off.
+
+## Frontend bench lost its resistor noise check on the extracted core
+The frontend bench voided a run whose feedback resistor was silent in .noise by reading the
+noise of the schematic instance xrf, and the bench read every tail's Vdsat from named
+schematic devices. In the extracted preamp the resistor is X4 of the model
+sky130_fd_pr__res_high_po_0p35 and every device is renumbered, so the first run on the
+drawn core stopped with an error at every corner. The check now runs a second, small .noise
+analysis on a separate 20 kOhm resistor of the drawn resistor's model (about 18 uV over
+1 MHz), and the Vdsat margins moved to benches/headroom.sp, which runs on the schematic
+(`make headroom`). The cascode node is still probed on the extracted core through its
+label Y.
