@@ -218,11 +218,12 @@ input device (3.3 mV), the disc_front pair (2.4 mV) and the DAC (0.7 mV), about 
 0.7 fC. A regression of 16 samples gives 0.151 fC per mV of DC offset with a correlation of
 0.89, so the 16-sample figures are mostly the spread of the draw.
 
-## Wake-up bench ten times slower on the extracted core
+## Wake-up bench three times slower on the extracted core
 The extracted preamp and disc_front carry every finger as its own device and about 150
-coupling capacitors, and the 2.5 us wake-up transient with a 50 ps step took about 15
-minutes a corner instead of 1.5. The run fits the CI budget because the three corners run
-in parallel, but it is the longest single run of the sign-off.
+coupling capacitors, and the 2.5 us wake-up transient with a 50 ps step took 265 CPU s at
+typical instead of 82 to 91 s (most other benches grew by 2.5 to 4 times too). The three
+corners run in parallel, and the whole .ci/run stays at about 18 minutes on 8 cores, but the
+wake-up and tot runs are now the longest single runs of the sign-off.
 
 ## Frontend bench lost its resistor noise check on the extracted core
 The frontend bench voided a run whose feedback resistor was silent in .noise by reading the
