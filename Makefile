@@ -5,7 +5,7 @@ BUILD := build
 CORNER ?= typical
 CONFIG := signoff/channel.toml
 
-.PHONY: all setup rtl layout channel test signoff bench plots layout-plots crossed headroom clean
+.PHONY: all setup rtl layout channel test signoff bench plots layout-plots crossed headroom model-record datasheet-data clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
@@ -27,6 +27,25 @@ rtl: $(BUILD)/rtl/wake_cosim.vvp
 $(BUILD)/rtl/wake_cosim.vvp: rtl/wake_cosim.sv rtl/wake_sequencer.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ -s wake_cosim rtl/wake_cosim.sv rtl/wake_sequencer.sv
+
+# sequencer bench and reset test in Icarus, into build/logic
+.PHONY: logic
+logic:
+	$(PYTHON) -m dobtoa.logic
+
+# sequencer through the stock OpenROAD flow, into build/flow
+FLOW_GDS := $(BUILD)/flow/results/sky130hd/wake_sequencer/base/6_final.gds
+
+.PHONY: flow flow-plot
+flow:
+	$(PYTHON) -m dobtoa.flow
+
+$(FLOW_GDS): flow/config.mk flow/constraint.sdc flow/post_cts.tcl rtl/wake_sequencer.sv
+	$(PYTHON) -m dobtoa.flow
+
+# doc/wake_sequencer_routed.png from the routed sequencer
+flow-plot: $(FLOW_GDS)
+	$(PYTHON_KLAYOUT) doc/plot_flow.py
 
 # draw the core in Magic
 layout: $(CELLS:%=$(BUILD)/layout/%.gds)
@@ -56,6 +75,15 @@ plots: setup rtl layout
 # doc/preamp_layout.png and doc/disc_front_layout.png
 layout-plots: layout
 	$(PYTHON_KLAYOUT) doc/plot_layout.py $(CELLS)
+
+# walk, width and correction from the model at three corners, into doc/model_record.md
+model-record: setup rtl layout
+	$(PYTHON) -m dobtoa.model_record
+
+# datasheet tables and plots outside CI, about 70 CPU minutes, runs cached in build/datasheet
+datasheet-data: setup layout
+	$(PYTHON) doc/datasheet_runs.py
+	$(PYTHON) doc/plot_datasheet.py
 
 # crossed corners on the schematic, outside CI, into doc/crossed_corners.md
 crossed: setup rtl

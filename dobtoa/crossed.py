@@ -18,7 +18,7 @@ REFERENCE = pathlib.Path("signoff/channel.toml")
 LIMITS = pathlib.Path("signoff/channel.limits.toml")
 OUT = pathlib.Path("build/crossed")
 REPORT = pathlib.Path("doc/crossed_corners.md")
-LONG_BENCHES = ("trim", "tot", "wakeup")
+LONG_BENCHES = ("trim", "tot", "wakeup", "model")
 MAX_JOBS = 4
 TIMEOUT_S = 1800
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -230,7 +230,7 @@ def configuration_problems(crossed, reference):
 
     benches = {bench["name"]: bench for bench in crossed.get("bench", [])}
     for bench in reference.get("bench", []):
-        if bench["name"] in LONG_BENCHES:
+        if bench["name"] in LONG_BENCHES or "no_corners" in bench:
             continue
         mine = benches.pop(bench["name"], None)
         if mine is None:
@@ -272,8 +272,8 @@ def write_report(path, corners, lines, runs, jobs, wall, layouts):
         "",
         "The locked corners pair slow transistors with 1.71 V and -20 C and fast ones with 1.89 V and 70 C. "
         "The runs below take each short bench once to the other ends of the supply and temperature ranges, "
-        "and set the resistors and capacitors against the transistors. The trim, tot and wakeup benches are "
-        f"left out for their run time. You can renew this page with `make crossed`, which runs {CONFIG}.",
+        "and set the resistors and capacitors against the transistors. The trim, tot, wakeup and model benches "
+        f"are left out for their run time, and the logic and flow benches have no corners. You can renew this page with `make crossed`, which runs {CONFIG}.",
         "",
         "| Corner | Process | VDDA (V) | Temperature (C) | Resistors and capacitors |",
         "|---|---|---|---|---|",

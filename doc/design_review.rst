@@ -7,7 +7,7 @@ the failing case, its severity, the fix, the run that covers it and what that ru
 shows on the current circuit. Figures in the last column name their bench and corner.
 "Extracted core" means the channel with preamp and disc_front extracted from their
 layouts and the other blocks on their schematics. DR15 came from a second reading of
-the plan and the specification, and R1 to R7 from a review of the first landed channel,
+the plan and the specification, and R1 to R8 from a review of the first landed channel,
 which was run on cases of its own.
 
 .. list-table::
@@ -211,3 +211,19 @@ which was run on cases of its own.
        trim_step_corners stays a printed stretch row that misses at fast_hot.
      - rows trim_step and trim_step_corners
      - 0.1971 fC at typical, 0.222 fC at fast_hot (dac, extracted core); listed in signoff/pending
+   * - R8
+     - RST_N of the sequencer asserted and released asynchronously. A release
+       within a flop's recovery time of a CLK edge could leave the state register
+       partly out of reset, or the ENABLE synchroniser and the state register a
+       cycle apart, so the wrong enable could rise first.
+     - moderate
+     - RST_N clears every flop at once and is released through a two-flop reset
+       synchroniser on CLK. An unknown ENABLE now takes the disable branch, so no
+       enable rises from an X.
+     - logic bench (reset released at 52 phases of CLK, 7 reset situations), the
+       Icarus reset test, and the flow's recovery and removal checks at the slow
+       and fast corners
+     - 0 failures in 650214 checks and 0 unknown outputs in 199600 samples (logic);
+       worst removal slack 0.110 ns at the fast corner, recovery 18.69 ns at the slow
+       corner (flow). The zero-delay bench cannot show the recovery hazard itself,
+       so the flow's timing checks carry it

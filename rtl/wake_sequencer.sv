@@ -35,14 +35,30 @@ module wake_sequencer #(
         DISARM
     } state_t;
 
+    logic                   reset_meta;
+    logic                   reset_sync;
     logic                   enable_meta;
     logic                   enable_sync;
     state_t                 state;
     logic [COUNT_WIDTH-1:0] count;
 
-    // synchronise ENABLE
+    // synchronise the release of RST_N
+    // RST_N clears every flop at once, with no clock. Its release passes these
+    // two flops first, so the other flops leave reset together on one edge,
+    // even when the release breaks the first flop's recovery time.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
+            reset_meta <= 1'b0;
+            reset_sync <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_sync <= reset_meta;
+        end
+    end
+
+    // synchronise ENABLE
+    always_ff @(posedge CLK or negedge reset_sync) begin
+        if (!reset_sync) begin
             enable_meta <= 1'b0;
             enable_sync <= 1'b0;
         end else begin
@@ -52,28 +68,15 @@ module wake_sequencer #(
     end
 
     // step through the power-up order
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge reset_sync) begin
+        if (!reset_sync) begin
             state   <= OFF;
             count   <= '0;
             EN_BIAS <= 1'b0;
             EN_PA   <= 1'b0;
             EN_DISC <= 1'b0;
             HIT_EN  <= 1'b0;
-        end else if (!enable_sync || state == DISARM) begin
-            // Mask hits one cycle before the analog enables drop together.
-            // DISARM always passes through OFF, so a re-enable starts over.
-            count  <= '0;
-            HIT_EN <= 1'b0;
-            if (state == OFF || state == DISARM) begin
-                state   <= OFF;
-                EN_BIAS <= 1'b0;
-                EN_PA   <= 1'b0;
-                EN_DISC <= 1'b0;
-            end else begin
-                state <= DISARM;
-            end
-        end else begin
+        end else if (enable_sync && state != DISARM) begin
             case (state)
                 OFF: begin
                     state   <= BIAS_UP;
@@ -115,6 +118,21 @@ module wake_sequencer #(
                     count <= '0;
                 end
             endcase
+        end else begin
+            // Mask hits one cycle before the analog enables drop together.
+            // DISARM always passes through OFF, so a re-enable starts over.
+            // An unknown ENABLE in simulation takes this branch and keeps
+            // every output low.
+            count  <= '0;
+            HIT_EN <= 1'b0;
+            if (state == OFF || state == DISARM) begin
+                state   <= OFF;
+                EN_BIAS <= 1'b0;
+                EN_PA   <= 1'b0;
+                EN_DISC <= 1'b0;
+            end else begin
+                state <= DISARM;
+            end
         end
     end
 

@@ -100,14 +100,21 @@ HIT_EN falls first and the other enables one cycle later.
 | Power-down supply current | at most 2 uA | 1.13 uA | fast_hot | power | extracted core |
 | Preamplifier area | printed | 926.5 um2 (33.5 x 27.7 um) | | drc | layout |
 | First-stage area | printed | 1674.5 um2 (37.3 x 45.0 um) | | drc | layout |
+| Model against transistors, arrival at 4, 10 and 50 fC | at most 15 ps | 7.4 ps | slow_cold | model | model and extracted core |
+| Walk after correction from the width, 4 to 50 fC | stretch, at most 10 ps rms | 5.4 ps | typical | model | model |
+| Sequencer bench failures | 0 | 0 of 650214 checks | | logic | RTL in Icarus |
+| Unknown sequencer outputs after reset | 0 | 0 of 199600 samples | | logic | RTL in Icarus |
+| Routing and DRC violations of the sequencer | 0 | 0 | | flow | routed sequencer |
+| Setup slack, slow and fast, 5 % derate | at least 0 | 17.92 ns | slow | flow | routed sequencer |
+| Hold slack, slow and fast, 5 % derate | at least 0 | 0.110 ns | fast | flow | routed sequencer |
 
 Every figure above comes from `signoff run` on `signoff/channel.toml`, `signoff/preamp.toml`
 and `signoff/disc_front.toml`. "Extracted core" means the channel with preamp and
 disc_front extracted from their layouts (capacitance only) and the other blocks simulated
 from their schematics with estimated wire loads. Both drawn cells pass DRC in the kit's
-KLayout deck and in Magic's full rules, and match their schematics in LVS. The Python
-model, the sequencer's own bench and reset test and the OpenROAD flow are not built yet,
-and their rows stand in `signoff/pending`.
+KLayout deck and in Magic's full rules, and match their schematics in LVS. The datasheet,
+`doc/datasheet.md`, gives the same figures with the model, the jitter trade, the noise
+contributors and the power by block.
 
 The drawn core costs some speed. On the schematic the worst rise time is 0.855 ns and the
 worst jitter at 10 fC 22.7 ps (frontend bench, slow_cold, 70 C, schematic, run with
@@ -157,18 +164,39 @@ module of `$PYTHON_EXE`).
 ## Getting started
 
 You need the tools of this machine's image on PATH: ngspice 45 (with d_cosim and Icarus
-Verilog 13), Magic, netgen and KLayout, the sky130A kit at `$PDK_ROOT`, Python 3.11, and
-`signoff`, the project's sign-off tool. Two commands do all the set-up and run the work:
+Verilog 13), Magic, netgen, KLayout, Yosys and OpenROAD, OpenROAD-flow-scripts at
+`$FLOW_HOME`, the sky130A kit at `$PDK_ROOT`, Python 3.11, and `signoff`, the project's
+sign-off tool. Two commands do all the set-up and run the work:
 
 | Command | What it does |
 |---|---|
 | `make channel` | installs the Python packages, compiles the sequencer, draws the core, and runs the whole channel at the typical corner; it prints the hits, the time of arrival and the time over threshold of a 10 fC pad pulse and a 4 fC calibration pulse |
-| `make test` | installs the Python packages and runs the tests of the measurement code, the loop-gain and trim searches, the crossed-corner report and the bench scripts |
+| `make test` | installs the Python packages and runs the tests of the measurement code, the model, the loop-gain and trim searches, the sequencer's bench runner, the flow's report readers, the crossed-corner report and the bench scripts |
 
 `make bench BENCH=frontend CORNER=slow_cold` runs any bench at one corner, `make plots`
 redraws the plot above, `make headroom CORNER=slow_cold` prints the cascode node and every
 tail's margin over Vdsat on the schematic, and `make crossed` renews the crossed-corner
-table.
+table. `make logic` runs the sequencer's testbench and reset test in Icarus, `make flow`
+takes the sequencer through the stock OpenROAD flow into `build/flow/` and `make
+flow-plot` draws it. `make model-record` runs the model bench at three corners and writes
+the walk, width and correction on a fine charge grid to `doc/model_record.md`, and `make
+datasheet-data` renews the noise contributors, the power by block, the jitter trade and
+the datasheet plots.
+
+## Model and sequencer
+
+The model of errors and noise (`dobtoa/model.py`) takes its parameters from block runs at
+each corner, made by the model bench (`dobtoa/model_bench.py`) on the extracted core: an
+AC and .noise run of the preamplifier in its place, a 100 fC pulse for its swing, and the
+discriminator alone driven with the model's pulses at seven overdrives. It then runs the
+whole channel at 4, 10 and 50 fC and prints the largest gap in time of arrival. The
+sequencer's testbench (`rtl/wake_sequencer_tb.sv`) checks it against a reference model of
+its own through power-up, disable and re-enable, reset asserted in every state and
+released at 52 phases of CLK, and short ENABLE pulses. The reset test
+(`rtl/reset_test.sv`) counts every unknown output after reset. The flow (`flow/`) runs
+the stock OpenROAD-flow-scripts on sky130hd with the slow and fast corners, and
+`dobtoa/flow.py` times the routed block in OpenSTA one corner at a time with a 5 % derate,
+recovery and removal included.
 
 ## Sign-off
 
@@ -182,17 +210,29 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, w
 holds every row, part and planted fault that is not met or not built yet, each with its
 reason.
 
+Four planted faults check that the sign-off catches a designer's slip. signoff applies
+each patch in `tests/faults/` to a copy of the project and requires the named check to
+fail.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `mim_sized_at_typical.patch` | injector MIM sized for 60 fF at typical | injector_range at fast_hot (channel) |
+| `rth_set_for_schematic_gain.patch` | Rth kept at the length set for the schematic gain | trim_step (channel); it also moves the model's threshold at code 16 from 2.05 to 2.23 fC and its time of arrival at 4 fC by 51 ps (model bench, typical, run by hand on a patched copy) |
+| `follower_without_deep_nwell.patch` | follower drawn without its deep n-well | LVS of the drawn preamp (preamp) |
+| `disable_drops_enables_together.patch` | disable drops the analog enables with HIT_EN | logic_bench (channel) |
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit per block, and `channel.spice`, which wires them |
 | `benches/` | plain ngspice decks, one per bench of the sign-off, their shared pins and supplies, and the configurations for runs outside CI (crossed corners, headroom) |
-| `dobtoa/` | Python: waveform measurements, the trim search, the replica loop bench, the crossed-corner runs, the post scripts of the channel, tot and wakeup benches |
-| `rtl/` | the wake-up sequencer and its d_cosim wrapper |
+| `dobtoa/` | Python: waveform measurements, the model and its bench and record, the trim search, the replica loop bench, the sequencer's bench runner, the flow runner, the crossed-corner runs, the post scripts of the channel, tot and wakeup benches |
+| `rtl/` | the wake-up sequencer, its d_cosim wrapper, its testbench and its reset test |
+| `flow/` | the OpenROAD flow configuration, constraints and post-CTS script of the sequencer |
 | `layout/` | the Magic scripts of the drawn cells |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, its cases, and the planted faults |
-| `doc/` | design review, design notes, crossed corners, the plots and their scripts |
+| `doc/` | datasheet, design review, design notes, crossed corners, model record, the plots and their scripts |
 
 Python packages come from `requirements.txt` (numpy, scipy, pytest, matplotlib).

@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners pair slow transistors with 1.71 V and -20 C and fast ones with 1.89 V and 70 C. The runs below take each short bench once to the other ends of the supply and temperature ranges, and set the resistors and capacitors against the transistors. The trim, tot and wakeup benches are left out for their run time. You can renew this page with `make crossed`, which runs benches/crossed.toml.
+The locked corners pair slow transistors with 1.71 V and -20 C and fast ones with 1.89 V and 70 C. The runs below take each short bench once to the other ends of the supply and temperature ranges, and set the resistors and capacitors against the transistors. The trim, tot, wakeup and model benches are left out for their run time, and the logic and flow benches have no corners. You can renew this page with `make crossed`, which runs benches/crossed.toml.
 
 | Corner | Process | VDDA (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|

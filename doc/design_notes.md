@@ -235,3 +235,52 @@ analysis on a separate 20 kOhm resistor of the drawn resistor's model (about 18 
 1 MHz), and the Vdsat margins moved to benches/headroom.sp, which runs on the schematic
 (`make headroom`). The cascode node is still probed on the extracted core through its
 label Y.
+
+## Delay law fit stalled in SI units
+The first fit of the discriminator's delay law, t_d = t_inf + a / V_od^p, worked in
+seconds and volts. Its three unknowns differed by ten orders of magnitude, the solver
+stopped at once, and the law missed the block points by up to 2.9 ns. The fit now works
+in picoseconds and millivolts and meets the seven block points within 1.3 to 2.7 ps at the
+three corners (model bench).
+
+## Trip point sweep took 15 minutes
+A 1000-point DC sweep of the discriminator input around VREF, to find its trip point,
+took 15 CPU minutes on the extracted first stage at typical. The model now times the
+discriminator's edges against the crossings of VREF itself, so the stage's own systematic
+offset stays inside its delay law, and the random offset is in the threshold spread. The
+first stage's gain for the stage-2 offset term comes from one AC point at 1 MHz. The whole
+model bench takes about 3.3 CPU minutes a corner.
+
+## Modelled falling edge off by 0.4 ns
+The fall delay was first taken between block points against the overdrive. It was not
+monotonic (1.44 ns at 4 mV of overdrive, 2.75 ns at 33 mV, 2.12 ns at 66 mV, typical),
+and the modelled time over threshold at 10 fC came out 0.37 ns long. The preamplifier's
+tail has a shoulder near the threshold, and the discriminator has hysteresis, so HIT
+falls only when PA_OUT is a few millivolts under VREF. The model now times the fall at
+the threshold less a fitted hysteresis (2.4 mV at typical, 3.3 mV at slow_cold, 4.9 mV at
+fast_hot), plus a delay that grows with the log of the overdrive, and meets the block
+points within 31 to 80 ps. At 10 fC it gives 6.74 ns against 6.65 ns from the channel
+bench (typical, extracted core).
+
+## Cubic walk correction left 15 ps
+A cubic in the log of the time over threshold left 14.8 ps rms of walk over 4 to 50 fC at
+typical. The width bends near 6 fC, where the tail's shoulder crosses the lower threshold,
+and a cubic can't follow both that bend and the long tail. A fifth-order polynomial over
+25 charges leaves 5.4 ps at typical, 3.4 ps at slow_cold and 5.1 ps at fast_hot (model
+bench).
+
+## An unknown ENABLE raised EN_BIAS
+The first reset test found 648 unknown or wrong output samples. After reset, an X or Z on
+ENABLE took the power-up branch of the state machine, because its test was written as
+"not enabled, else power up", and an X in an if condition takes the else branch. The
+test is now "enabled, else power down", so an unknown input keeps every enable low
+(logic bench and reset test).
+
+## Modelled threshold spread under the sampled one
+The model sums the kit's threshold mismatch of each matched pair, scaled by the square
+root of its area, and gives 0.64 to 0.87 fC of spread before trim (model bench). The trim
+bench's 16 samples give 1.10 to 1.55 fC at the same corners, and 8 of the 48 sample runs
+fire with no charge at code 16 (trim bench, extracted core, `make datasheet-data`). The
+replica side agrees with a 64-sample DC run (3.9 mV against 3.6 mV), so the gap lies in
+the discriminator. It was not traced further, and the model's spread is printed as a
+figure of its own rather than compared with a row. The trim range covers every sample.

@@ -1,0 +1,319 @@
+# dobtoa timing channel datasheet
+
+dobtoa is one timing channel for a low-gain avalanche diode (LGAD) pad, in SKY130. You
+connect the pad (4 pF, about 500 ps of drift current) to IN, and the channel gives you one
+digital pulse on HIT for each particle. The rising edge of HIT is the time of arrival. Its
+width is the time over threshold, which you use to correct the walk of the edge. A 5-bit
+trim sets the threshold of each channel, an on-chip injector gives you calibration pulses
+of 1 to 100 fC, and a wake-up sequencer powers the channel up in order and masks HIT until
+the channel has settled.
+
+The channel runs from one analog supply of 1.71 to 1.89 V over -20 to 70 C, and draws
+3.16 mW at typical when enabled and 1.13 uA at most when powered down.
+
+## How you use the channel
+
+1. Hold RST_N low for at least one CLK cycle, then release it, with CLK (40 MHz) running.
+2. Raise ENABLE. The sequencer raises EN_BIAS, EN_PA, EN_DISC and HIT_EN in turn (see the
+   timing table below). HIT stays low until HIT_EN rises.
+3. Set TRIM4 to TRIM0 for the channel. Code 16 gives a threshold of about 2 fC before
+   trim, but mismatch moves it by 1.1 to 1.5 fC (sigma), and some channels fire with no
+   charge at code 16. To trim, inject a charge of 2 fC with the calibration injector and
+   search the code at which HIT just fires. The search takes 14 to 38 injections a
+   channel.
+4. Read the rising edge of HIT as the time of arrival and its width as the time over
+   threshold, and correct the arrival with a curve of arrival against width. Take that
+   curve from a calibration scan with the injector over 4 to 50 fC.
+5. To power down, lower ENABLE. HIT_EN falls first and the analog enables one cycle later.
+
+The calibration injector steps a drawn 73.5 fF MIM capacitor onto IN when CAL rises with
+CAL_EN high. The injected charge is VCAL x 73.5 fF, so you set VCAL = Q / 73.5 fF, which is
+13.6 mV for 1 fC and 1.36 V for 100 fC. Over the corners the 1 fC level gives 0.859 to
+1.146 fC, because the MIM moves with the process.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA, VSSA | supply | 1.71 to 1.89 V analog supply and ground |
+| IN | analog in | pad input, biased at the preamplifier baseline (0.64 V at typical) |
+| IREF | analog in | 10 uA reference current sunk by the channel, cut off in power-down |
+| EN_BIAS, EN_PA, EN_DISC, HIT_EN | digital in | enables from the sequencer, active high |
+| TRIM4 to TRIM0 | digital in | threshold trim code, binary, TRIM4 most significant |
+| CAL | digital in | calibration strobe, a rising edge injects |
+| CAL_EN | digital in | injector enable, active high |
+| VCAL | analog in | injection level, 0 V to VDDA, Q = VCAL x 73.5 fF |
+| HIT | digital out | rising edge is the time of arrival, width is the time over threshold |
+
+The wake-up sequencer (`rtl/wake_sequencer.sv`) has these ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | in | 40 MHz clock |
+| RST_N | in | reset, active low, asserted asynchronously and released through a two-flop synchroniser on CLK |
+| ENABLE | in | channel enable, asynchronous, synchronised in two flops |
+| EN_BIAS, EN_PA, EN_DISC, HIT_EN | out | to the channel pins of the same names |
+
+## Enable sequence
+
+Counts are CLK cycles of 25 ns. The counts are parameters of the sequencer, set from the
+settling of the channel at slow_cold with 25 % margin.
+
+| Event | Time | Condition |
+|---|---|---|
+| RST_N falls | every output low at once | no clock needed |
+| RST_N rises | the sequencer leaves reset on the second CLK edge | |
+| ENABLE rises | EN_BIAS rises 2 to 3 cycles later | after the synchroniser |
+| EN_BIAS rises | EN_PA rises 8 cycles (200 ns) later | bias mirrors settle |
+| EN_PA rises | EN_DISC rises 30 cycles (750 ns) later | preamplifier and VREF settle |
+| EN_DISC rises | HIT_EN rises 13 cycles (325 ns) later | discriminator settles |
+| ENABLE rises | channel armed 1.33 to 1.35 us later | |
+| ENABLE falls | HIT_EN falls 2 to 3 cycles later, the other enables one cycle after HIT_EN | |
+
+A disable in the middle of the wake-up drops HIT_EN and then the analog enables in the
+same way, and a new ENABLE starts the sequence from the beginning. An ENABLE pulse shorter
+than a cycle is either ignored or taken as a whole enable and disable, never out of order.
+The first correct hit on a 4 fC injection came 1.352 us after ENABLE, with no spurious
+hit, at every corner (wakeup bench, whole channel with the sequencer in d_cosim).
+
+## Results over corners
+
+The corners are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -20 C, resistors and
+capacitors high) and fast_hot (ff, 1.89 V, 70 C, resistors and capacitors low). Jitter,
+noise and rise time are also run at -20, 27 and 70 C at each corner. Each figure is the
+worst over the corners from `signoff run` on `signoff/channel.toml`, `signoff/preamp.toml`
+and `signoff/disc_front.toml`. "Extracted core" means the channel with the preamplifier and
+the first discriminator stage extracted from their layouts (capacitance only) and the other
+blocks simulated from their schematics with estimated wire loads. Jitter is an estimate,
+the rms noise from .noise divided by the slope of PA_OUT at the threshold.
+
+| Figure | Limit | Worst | Where | Bench | Source |
+|---|---|---|---|---|---|
+| Hits, 10 fC pad pulse and 4 fC calibration pulse | exactly 2 | 2 | every corner | channel | extracted core |
+| Jitter at 10 fC | at most 45 ps (stretch 25) | 23.4 ps | slow_cold, 70 C | frontend | extracted core |
+| Jitter at 4 fC | printed | 52.1 ps | typical, 70 C | frontend | extracted core |
+| Input-referred noise | at most 0.4 fC | 0.217 fC | fast_hot, 70 C | frontend | extracted core |
+| Rise time at 10 fC | at most 1.0 ns | 0.939 ns | slow_cold, 70 C | frontend | extracted core |
+| Rise time, preamplifier alone | at most 1.0 ns | 0.857 ns | slow_cold, 70 C | pulse | extracted preamp |
+| Preamplifier phase margin | at least 45 deg | 62.8 deg | slow_cold | loop | extracted core |
+| Replica loop phase margin | at least 45 deg | 69.3 deg | slow_cold | replica | extracted core |
+| First-stage gain at 1 GHz | at least 4.5 | 4.74 | fast_hot | disc_gain | extracted disc_front |
+| Threshold error after trim, 16 samples | at most 0.3 fC | 0.131 fC | fast_hot | trim | extracted core |
+| Threshold spread before trim (sigma) | printed | 1.55 fC | fast_hot | trim | extracted core |
+| Trim span | at least 6.0 fC | 6.11 fC | typical | dac | extracted core |
+| Trim step | at most 0.2 fC | 0.1971 fC | typical | dac | extracted core |
+| Trim step, every corner | stretch, at most 0.2 fC | 0.222 fC (missed) | fast_hot | dac | extracted core |
+| Time over threshold at 100 fC | at most 20 ns | 16.8 ns | slow_cold | tot | extracted core |
+| Time over threshold, 4 to 100 fC | rising | rising | every corner | tot | extracted core |
+| Injected charge at the supply level | at least 100 fC | 119.3 fC | fast_hot | injector | schematic injector |
+| Injected charge at 1.71 V | at least 100 fC | 107.9 fC | fast_hot, 1.71 V | injector | schematic injector |
+| Injected charge at the 1 fC level | 0.8 to 1.2 fC | 0.859 fC | fast_hot | injector | schematic injector |
+| Injected charge rise time | 0.5 to 1.5 ns | 0.74 to 1.25 ns | fast_hot, slow_cold | injector | schematic injector |
+| First correct hit after enable | at most 2 us | 1.352 us | fast_hot | wakeup | extracted core |
+| Spurious hits from enable on | 0 | 0 | every corner | wakeup | extracted core |
+| Hits under +/-20 mV, 1 ns VDDA steps | 0 | 0 | every corner | supply | extracted core |
+| PA_OUT - VREF excursion under those steps | printed | 0.88 fC | fast_hot | supply | extracted core |
+| Power, enabled and idle | at most 7 mW | 3.16 mW | typical | power | extracted core |
+| Supply current, enabled | at most 1.95 mA | 1.76 mA | every corner | power | extracted core |
+| Power-down supply current | at most 2 uA | 1.13 uA | fast_hot | power | extracted core |
+| Model against transistors, arrival at 4, 10, 50 fC | at most 15 ps | 7.4 ps | slow_cold | model | model and extracted core |
+| Walk after correction, 4 to 50 fC | stretch, at most 10 ps rms | 5.4 ps | typical | model | model |
+| Sequencer bench failures | 0 | 0 of 650214 checks | | logic | RTL, Icarus |
+| Unknown sequencer outputs after reset | 0 | 0 of 199600 samples | | logic | RTL, Icarus |
+| Routing and DRC violations | 0 | 0 | | flow | routed sequencer |
+| Setup slack, slow and fast, 5 % derate | at least 0 | 17.92 ns | slow | flow | routed sequencer |
+| Hold slack, slow and fast, 5 % derate | at least 0 | 0.110 ns | fast | flow | routed sequencer |
+
+At typical, a 10 fC pad pulse arrives at HIT 1.09 ns after the start of its drift current
+and gives 6.65 ns of time over threshold (channel bench, extracted core).
+
+![Time over threshold against charge](tot_vs_charge.png)
+
+The time over threshold rises with charge at every corner, also above about 50 fC where
+the preamplifier saturates and Rf drains the input at a nearly constant current (sweep of
+`make datasheet-data` through the channel, trim code 16, extracted core).
+
+## Model of errors and noise
+
+The model (`dobtoa/model.py`) describes the channel as a transimpedance, a threshold and a
+discriminator delay law. Its parameters come from block runs at the same corner, which the
+model bench makes on the extracted core:
+
+- The transimpedance Z(s) from the pad current to PA_OUT is a rational fit (two zeros,
+  four poles) to an AC run of the preamplifier with the pad and its real load. It fits
+  within 4.3 to 5.8 % up to 5 GHz. The output is Z(s) times the drift current.
+- Above the swing limit, taken from a 100 fC run, the output is held and Rf drains the
+  excess charge at a constant current.
+- The threshold is VREF less the baseline, from the operating point.
+- The rising edge of HIT follows the crossing of VREF by t_d = t_inf + a / V_od^p, where
+  V_od is the peak overdrive. The law is fitted to the discriminator alone, driven with
+  the model's own pulses at seven overdrives from 0.3 to 24 times the threshold.
+- The falling edge follows the crossing of VREF less the hysteresis (2.4 mV at typical)
+  by a delay that grows with the log of the overdrive.
+- The noise is the rms of PA_OUT - VREF from .noise, and the jitter is that noise over
+  the slope at the threshold.
+- The threshold spread adds the kit's threshold mismatch of each matched pair in
+  quadrature, each scaled by its device area and by its gm ratio where it enters through
+  a current.
+
+The model bench then runs the whole channel at 4, 10 and 50 fC and compares the times of
+arrival.
+
+| Corner | Arrival, model against channel at 4 / 10 / 50 fC (ps) | Jitter at 4 fC, model / channel (ps) | Jitter at 10 fC, model / channel (ps) | Threshold (fC) |
+|---|---|---|---|---|
+| typical | +2.1 / -1.0 / -6.1 | 44.6 / 44.3 | 20.1 / 20.0 | 2.05 |
+| slow_cold | +0.5 / -3.1 / -7.4 | 35.9 / 35.7 | 17.1 / 17.0 | 1.89 |
+| fast_hot | +3.7 / +1.5 / -4.8 | 56.9 / 56.4 | 22.0 / 21.8 | 2.52 |
+
+The model is early at 50 fC at every corner, because the input device's transconductance
+compresses on a large pulse before the output reaches the threshold. The channel jitter
+in this table is taken at 27 C at typical and at the corner's own temperature elsewhere,
+so it lies under the frontend figures of the results table, which are the worst over
+-20 to 70 C.
+
+The walk from 4 to 50 fC is 580 to 830 ps. A fifth-order polynomial in the log of the
+time over threshold, fitted over that range, leaves 3.4 to 5.4 ps rms. Below 4 fC, close
+to the threshold, and above 50 fC, where the preamplifier saturates, the same curve leaves
+much more (23 ps at 61 fC and 138 ps at 100 fC at typical). Calibrate over the range you
+use. `make model-record` writes the walk, the width and the residual on a 71-point grid to
+`doc/model_record.md`.
+
+![Walk and residual](walk_correction.png)
+
+## Threshold and trim
+
+The threshold is VREF = Vbase + Rth x Iunit x (code - 5.5), where Vbase is a 1/8 replica
+of the preamplifier's input device at the preamplifier baseline. Codes 0 to 5 put VREF
+under the baseline, so HIT stays high there. One LSB is 0.197 fC at typical, and the 31
+steps span 6.11 fC. The step is 0.222 fC at fast_hot, because the gain falls there while
+Rth x Iunit does not. After a trim search the threshold lies within 0.131 fC of 2 fC in 16
+mismatch samples at each corner.
+
+The spread before trim is 1.10 to 1.55 fC (sigma of 16 samples, trim bench), and 8 of the
+48 sample runs fire HIT with no charge at code 16. The model gives only 0.64 to 0.87 fC from
+the kit's mismatch coefficients over the square root of each device's area, with the
+preamplifier's input device against its replica (3.45 mV) and the first stage's pair
+(2.43 mV) as the largest terms (`doc/model_record.md`). A 64-sample DC run of VREF against
+the baseline gave 3.9 mV of sigma on the schematic, near the model's 3.6 mV for the same
+terms, so the rest of the gap, a factor of about 1.7, lies in the discriminator. It has not
+been traced further. The trim range of -1.1 to +5.0 fC covers every sample at every locked
+corner, and after the search every sample lies within 0.131 fC of 2 fC.
+
+![Threshold before and after trim](threshold_trim.png)
+
+## Jitter and rise time
+
+The jitter of a leading-edge discriminator is the rms noise at its input divided by the
+slope of the signal where it crosses the threshold. The noise is set by the series noise
+density e_n at the preamplifier input, which reaches PA_OUT multiplied by Cin / Cf, where
+Cin is the total capacitance on IN. A band limit with a 10 to 90 % rise time tr passes a
+noise bandwidth of about 1 / (2 tr), so the output noise is about e_n (Cin / Cf) /
+sqrt(2 tr). The signal climbs to Q / Cf in a time in which the rise time and the drift
+time td add in quadrature, so its slope is about (Q / Cf) / sqrt(tr^2 + td^2). The ratio of
+the two is
+
+    sigma_t = (e_n Cin / Q) sqrt((tr^2 + td^2) / (2 tr))
+
+as in the talk "ALTIROC, LGAD readout ASIC for ATLAS HGTD" (front-end and electronics
+jitter slides). Cf cancels, and the jitter is least at tr = td. Below the drift time a
+faster preamplifier admits more noise bandwidth than it gains in slope, and above it the
+slope falls off.
+
+| Corner | e_n (nV/sqrt(Hz)) | Cin (pF) | tr (ns) | 10 fC formula / run (ps) | 4 fC formula / run (ps) |
+|---|---|---|---|---|---|
+| typical, 27 C | 1.79 | 4.29 | 0.859 | 18.4 / 19.9 | 45.9 / 43.9 |
+| slow_cold, -20 C | 1.51 | 4.31 | 0.796 | 15.3 / 16.5 | 38.3 / 35.7 |
+| fast_hot, 70 C | 2.12 | 4.26 | 0.886 | 21.8 / 23.1 | 54.5 / 52.0 |
+
+e_n is fitted to the input-referred noise spectrum of the schematic between 20 and 500 MHz,
+where it rises as 2 pi f Cin e_n, and Cin is taken from the operating point. The rise
+time and the run's jitter come from the frontend bench on the extracted core. The formula
+reads about 7 % low at 10 fC and 4 to 7 % high at 4 fC, where the 2 fC level lies halfway
+up the edge. With 4 pF on the input, the amplifier's bandwidth holds the rise time at 0.80
+to 0.89 ns, 1.6 to 1.8 times the drift time. The curve is flat there, so a rise time equal
+to the drift time would lower the jitter at 10 fC by about 7 % only, and each 0.1 ns added
+to the rise time costs about 0.5 ps.
+
+![Jitter against rise time](jitter_vs_rise.png)
+
+![Jitter against charge](jitter_vs_charge.png)
+
+The jitter estimate falls more slowly than 1 / Q above 10 fC, because the threshold lies
+ever lower on the edge of a large pulse, where the edge has not reached its full slope.
+
+## Noise contributors
+
+At typical the schematic gives 1.38 mV rms between PA_OUT and VREF over 1 kHz to 10 GHz,
+or 0.200 fC at the 6.91 mV/fC gain of the same run (`make datasheet-data`, schematic). The
+discriminator's own noise is taken at DF_P - DF_N and referred to the input by the first
+stage's gain of 8.4.
+
+| Contributor | Share of noise power (%) | Input-referred (fC) |
+|---|---|---|
+| input device | 62.2 | 0.162 |
+| PMOS load | 10.7 | 0.067 |
+| bleed source | 8.7 | 0.061 |
+| follower and its sink | 7.9 | 0.057 |
+| discriminator, referred to PA_OUT - VREF | 5.1 | 0.046 |
+| cascode | 1.8 | 0.028 |
+| bias lines | 1.5 | 0.025 |
+| feedback resistor Rf | 1.3 | 0.024 |
+| injector | 0.4 | 0.013 |
+| DAC and VREF | 0.3 | 0.012 |
+| rest | 0.1 | 0.005 |
+| total | 100 | 0.205 |
+
+The bias lines, the DAC and the injector stay small because the bias lines have 50 kOhm
+and 1 pF filters and VREF has its 1.46 pF capacitor, which keep their noise under the pulse
+band. The full table is in `doc/noise_contributors.md`.
+
+## Power and area
+
+| Block | Current (uA) | Power (mW) |
+|---|---|---|
+| preamp | 864.8 | 1.557 |
+| disc_front | 445.3 | 0.802 |
+| disc_back | 263.9 | 0.475 |
+| trim_dac | 142.7 | 0.257 |
+| bias | 38.8 | 0.070 |
+| injector | under 0.1 | 0.000 |
+| total | 1755.5 | 3.160 |
+
+The currents are averages over 0.5 to 1 us of an idle, enabled channel at typical, each
+block through a 0 V source of its own (`make datasheet-data`, schematic). The power bench
+gives 3.164 mW for the same channel on the extracted core. The 10 uA reference comes from
+its own supply and is not counted.
+
+| Block | Area | Source |
+|---|---|---|
+| preamp | 926.5 um2 (33.5 x 27.7 um) | drawn, Magic |
+| disc_front | 1674.5 um2 (37.3 x 45.0 um) | drawn, Magic |
+| wake_sequencer | 65.2 x 65.2 um die, 1017 um2 of cells | routed, OpenROAD flow on sky130hd |
+| disc_back, trim_dac, bias, injector | not drawn | |
+
+The injector's MIM is drawn 5.9 x 5.9 um for 73.5 fF, which is 63 fF at the
+low-capacitance corner. The trim DAC's VREF filter is a 27 x 27 um MIM.
+
+![preamp layout](preamp_layout.png)
+
+![disc_front layout](disc_front_layout.png)
+
+![routed sequencer](wake_sequencer_routed.png)
+
+## Limits of use
+
+- Supply 1.71 to 1.89 V and temperature -20 to 70 C. The channel was run at the three
+  locked corners and at six crossed corners outside CI (`doc/crossed_corners.md`).
+- Trim every channel before use. At code 16, 8 of 48 sample runs fired HIT with no charge.
+- The trim step exceeds 0.2 fC at fast_hot (0.222 fC). At ss with low resistors and
+  capacitors the span falls to 4.4 fC, and one of 16 samples needed code 31, the top of the
+  range.
+- A charge under about 2.5 fC fires HIT after a long and strongly varying delay. Correct
+  the walk only over the charge range you calibrate.
+- Above about 50 fC the preamplifier saturates. HIT stays one pulse and its width keeps
+  rising, up to 16.8 ns at 100 fC.
+- A fast supply step of 20 mV moves PA_OUT - VREF by up to 0.88 fC, without a hit. Larger
+  or faster supply disturbances were not run.
+- Jitter figures are estimates from .noise over the slope, because the devices are silent
+  in a transient.
+- Pads other than 4 pF were not run.
