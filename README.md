@@ -95,7 +95,9 @@ HIT_EN falls first and the other enables one cycle later.
 | First correct hit after enable | at most 2 us | 1.352 us | fast_hot | wakeup | extracted core |
 | Spurious hits from enable on | 0 | 0 at every corner | all | wakeup | extracted core |
 | Hits under +/-20 mV, 1 ns VDDA steps (own row) | 0 | 0 at every corner | all | supply | extracted core |
-| PA_OUT - VREF excursion under those steps | printed | 0.88 fC (4.6 mV) | fast_hot | supply | extracted core |
+| Hits under +/-20 mV, 1 ns steps of the chip ground (own row) | 0 | 0 at every corner | all | ground | extracted core |
+| PA_OUT - VREF excursion under VDDA steps | printed | 0.88 fC (4.6 mV) | fast_hot | supply | extracted core |
+| PA_OUT - VREF excursion under ground steps | printed | 0.90 fC (4.6 mV) | fast_hot | ground | extracted core |
 | Power, enabled and idle | at most 7 mW | 3.16 mW (1.76 mA) | typical | power | extracted core |
 | Power-down supply current | at most 2 uA | 1.13 uA | fast_hot | power | extracted core |
 | Preamplifier area | printed | 926.5 um2 (33.5 x 27.7 um) | | drc | layout |

@@ -131,7 +131,19 @@ A row is met only when every value of its figure lies inside its bounds. A run t
 | supply | slow_cold_1v71_rc_low | supply.excursion_fc | 0.7815 | printed | printed |
 | supply | fast_hot_1v89_rc_high | supply.hits | 0 | 0 | met |
 | supply | fast_hot_1v89_rc_high | supply.excursion_fc | 0.6582 | printed | printed |
+| ground | slow_cold_1v89_rc_high | ground.hits | 0 | 0 | met |
+| ground | slow_cold_1v89_rc_high | ground.excursion_fc | 0.4656 | printed | printed |
+| ground | slow_cold_1v89_rc_low | ground.hits | 0 | 0 | met |
+| ground | slow_cold_1v89_rc_low | ground.excursion_fc | 0.7418 | printed | printed |
+| ground | fast_hot_1v71_rc_high | ground.hits | 0 | 0 | met |
+| ground | fast_hot_1v71_rc_high | ground.excursion_fc | 0.6486 | printed | printed |
+| ground | fast_hot_1v71_rc_low | ground.hits | 0 | 0 | met |
+| ground | fast_hot_1v71_rc_low | ground.excursion_fc | 0.9619 | printed | printed |
+| ground | slow_cold_1v71_rc_low | ground.hits | 0 | 0 | met |
+| ground | slow_cold_1v71_rc_low | ground.excursion_fc | 0.781 | printed | printed |
+| ground | fast_hot_1v89_rc_high | ground.hits | 0 | 0 | met |
+| ground | fast_hot_1v89_rc_high | ground.excursion_fc | 0.6507 | printed | printed |
 
-Of 66 binding results, 66 are met and 0 missed. Another 5 stretch or named-corner results missed.
+Of 72 binding results, 72 are met and 0 missed. Another 5 stretch or named-corner results missed.
 
-These figures come from `python3 -m dobtoa.crossed`, which ran `signoff sim benches/crossed.toml` 48 times (8 benches at 6 corners, 4 at a time, one ngspice thread each) with preamp and disc_front from their extracted layouts (C only) and the other blocks from the schematic. The runs took 9 min 22 s of wall time and 36 min 52 s added up. Each run's folder is build/crossed/BENCH_CORNER, and its log is build/crossed/BENCH_CORNER.log.
+These figures come from `python3 -m dobtoa.crossed`, which ran `signoff sim benches/crossed.toml` 54 times (9 benches at 6 corners, 4 at a time, one ngspice thread each) with preamp and disc_front from their extracted layouts (C only) and the other blocks from the schematic. The runs took 8 min 35 s of wall time and 33 min 59 s added up. Each run's folder is build/crossed/BENCH_CORNER, and its log is build/crossed/BENCH_CORNER.log.

@@ -112,9 +112,11 @@ the rms noise from .noise divided by the slope of PA_OUT at the threshold.
 | First correct hit after enable | at most 2 us | 1.352 us | fast_hot | wakeup | extracted core |
 | Spurious hits from enable on | 0 | 0 | every corner | wakeup | extracted core |
 | Hits under +/-20 mV, 1 ns VDDA steps | 0 | 0 | every corner | supply | extracted core |
-| PA_OUT - VREF excursion under those steps | printed | 0.88 fC | fast_hot | supply | extracted core |
+| Hits under +/-20 mV, 1 ns steps of the chip ground | 0 | 0 | every corner | ground | extracted core |
+| PA_OUT - VREF excursion under VDDA steps | printed | 0.88 fC | fast_hot | supply | extracted core |
+| PA_OUT - VREF excursion under ground steps | printed | 0.90 fC | fast_hot | ground | extracted core |
 | Power, enabled and idle | at most 7 mW | 3.16 mW | typical | power | extracted core |
-| Supply current, enabled | at most 1.95 mA | 1.76 mA | every corner | power | extracted core |
+| Supply current, enabled | stretch, at most 1.95 mA | 1.76 mA | typical | power | extracted core |
 | Power-down supply current | at most 2 uA | 1.13 uA | fast_hot | power | extracted core |
 | Model against transistors, arrival at 4, 10, 50 fC | at most 15 ps | 7.4 ps | slow_cold | model | model and extracted core |
 | Walk after correction, 4 to 50 fC | stretch, at most 10 ps rms | 5.4 ps | typical | model | model |
@@ -165,8 +167,8 @@ arrival.
 | slow_cold | +0.5 / -3.1 / -7.4 | 35.9 / 35.7 | 17.1 / 17.0 | 1.89 |
 | fast_hot | +3.7 / +1.5 / -4.8 | 56.9 / 56.4 | 22.0 / 21.8 | 2.52 |
 
-The model is early at 50 fC at every corner, because the input device's transconductance
-compresses on a large pulse before the output reaches the threshold. The channel jitter
+The model is early at 50 fC at every corner, by 5 to 7 ps, because its transimpedance is
+linear up to the swing limit and does not follow the preamplifier's gradual compression. The channel jitter
 in this table is taken at 27 C at typical and at the corner's own temperature elsewhere,
 so it lies under the frontend figures of the results table, which are the worst over
 -20 to 70 C.
@@ -312,8 +314,16 @@ low-capacitance corner. The trim DAC's VREF filter is a 27 x 27 um MIM.
   the walk only over the charge range you calibrate.
 - Above about 50 fC the preamplifier saturates. HIT stays one pulse and its width keeps
   rising, up to 16.8 ns at 100 fC.
-- A fast supply step of 20 mV moves PA_OUT - VREF by up to 0.88 fC, without a hit. Larger
-  or faster supply disturbances were not run.
+- A 20 mV step of VDDA with a 1 ns edge moves PA_OUT - VREF by up to 0.88 fC, and a
+  20 mV step of the chip ground by up to 0.90 fC, both without a hit. Larger or faster
+  disturbances were not run.
+- The pad must return to VSSA. A step between VSSA and the sensor's return couples through
+  the 4 pF as charge, 4 fC for each millivolt.
+- A 1 pC pulse gives one hit of 44.6 ns. PA_OUT is back within 0.5 mV of its baseline
+  100 ns later, and a 4 fC pulse 300 ns after it arrives within 4 ps of one on a quiet
+  channel (run by hand at typical on the extracted core).
+- Changing the trim code while the channel is armed (16 to 15, back to 16, to 24 and to 8)
+  gave no hit at typical (run by hand on the extracted core). Other corners were not run.
 - Jitter figures are estimates from .noise over the slope, because the devices are silent
   in a transient.
 - Pads other than 4 pF were not run.
