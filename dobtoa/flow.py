@@ -131,7 +131,7 @@ def read_klayout_drc(text):
 
 
 def read_route_check(text):
-    """Unrouted nets, die size and cell count from the route check session."""
+    """Unrouted nets, die size and cell count from the route check run."""
     if "end of report" not in text:
         raise FlowError("route check: report is cut short")
     unrouted = count(last_match(r"^unrouted nets (\S+)$", text, "unrouted nets"), "unrouted nets")
@@ -220,10 +220,10 @@ def route_figures(route_log, drc_report, klayout_report, route_check):
     return figures
 
 
-def slack_figures(reports):
+def slack_figures(timing):
     """Worst setup and hold slack over {corner: (timing report, SDC as read)}."""
     timed = {}
-    for corner, (report, sdc) in reports.items():
+    for corner, (report, sdc) in timing.items():
         early, late = read_derate(sdc)
         if early > LEAST_DERATE[0] or late < LEAST_DERATE[1]:
             raise FlowError(f"{corner}: derate of {early} early and {late} late is under 5 %")
@@ -326,7 +326,7 @@ def main():
           f"{route['klayout']} KLayout DRC", flush=True)
 
     # time each corner alone
-    sessions = {}
+    timing = {}
     for corner in corners:
         print(f"flow: OpenSTA at {corner}", flush=True)
         files = libraries[f"{corner.upper()}_LIB_FILES"].split()
@@ -336,8 +336,8 @@ def main():
         text = openroad(STA_SCRIPT, log, env, FLOW_ODB=results / "6_final.odb", FLOW_LIB=files[0],
                         FLOW_SPEF=results / "6_final.spef", FLOW_SDC=SDC, FLOW_CORNER=corner,
                         FLOW_SDC_OUT=log.with_suffix(".sdc"))
-        sessions[corner] = (text, read_text(log.with_suffix(".sdc")))
-    setup, hold, timed = slack_figures(sessions)
+        timing[corner] = (text, read_text(log.with_suffix(".sdc")))
+    setup, hold, timed = slack_figures(timing)
     for corner, slacks in timed.items():
         print(f"flow: {corner} " + ", ".join(f"{check} {slacks[check]:.4f} ns" for check in
                                              ("setup", "hold", "recovery", "removal")), flush=True)

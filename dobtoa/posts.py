@@ -51,20 +51,29 @@ def channel(folder, vdd):
             print(f"tot_{name}_ns = {fall - rise:.4f}")
 
 
+def clean_width(t, hit, vdd):
+    """Width in ns of the one clean HIT pulse of a run, with the pulse count.
+
+    The width is None unless there is exactly one pulse that rises after the
+    start and falls before the end, so a stuck or chattering HIT never reads
+    as a width.
+    """
+    found = pulses(t * 1e9, hit, 0.5 * vdd)
+    if len(found) == 1 and found[0][0] > t[0] * 1e9 and found[0][1] is not None:
+        return found[0][1] - found[0][0], 1
+    return None, len(found)
+
+
 def tot(folder, vdd):
     widths = []
     for charge in TOT_CHARGES_FC:
         t, vectors = read_table(folder / f"tot_{charge}.txt", ["hit"])
-        found = pulses(t * 1e9, vectors["hit"], 0.5 * vdd)
-
-        # a width counts only for one clean pulse, so a stuck or chattering HIT never reads as 0 ns
-        if len(found) == 1 and found[0][0] > t[0] * 1e9 and found[0][1] is not None:
-            rise, fall = found[0]
-            widths.append(fall - rise)
-            print(f"tot_{charge}fc_ns = {fall - rise:.4f}")
+        width, count = clean_width(t, vectors["hit"], vdd)
+        widths.append(width)
+        if width is None:
+            print(f"post: {charge} fC gives {count} HIT pulses, no clean width")
         else:
-            widths.append(None)
-            print(f"post: {charge} fC gives {len(found)} HIT pulses, no clean width")
+            print(f"tot_{charge}fc_ns = {width:.4f}")
     clean = all(width is not None for width in widths)
     rising = clean and all(later > earlier for earlier, later in zip(widths, widths[1:]))
     print(f"monotonic = {int(rising)}")

@@ -17,8 +17,9 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from dobtoa.measure import pulses, read_table  # noqa: E402
+from dobtoa.measure import read_table  # noqa: E402
 from dobtoa.ngspice import SimulationError, parse_values  # noqa: E402
+from dobtoa.posts import clean_width  # noqa: E402
 
 OUT = pathlib.Path("build/datasheet")
 SWEEP_CONFIG = pathlib.Path("benches/sweep.toml")
@@ -314,11 +315,10 @@ def split_supply(text, blocks=BLOCKS, subckt="channel", supply="VDDA"):
 
 def tot_width(t, hit, vdd):
     """Width in ns of the one clean HIT pulse of a run, else ValueError."""
-    found = pulses(np.asarray(t) * 1e9, hit, 0.5 * vdd)
-    clean = [(rise, fall) for rise, fall in found if rise > t[0] * 1e9 and fall is not None]
-    if len(found) != 1 or len(clean) != 1:
-        raise ValueError(f"{len(found)} HIT pulses, no clean width")
-    return clean[0][1] - clean[0][0]
+    width, count = clean_width(np.asarray(t), np.asarray(hit), vdd)
+    if width is None:
+        raise ValueError(f"{count} HIT pulses, no clean width")
+    return width
 
 
 def slope_jitter(runs, noise_v, reference=REFERENCE_FC, threshold=THRESHOLD_FC,

@@ -226,7 +226,7 @@ def test_threshold_spread_adds_in_quadrature_in_either_order():
         model.threshold_spread({"a": float("nan")}, gain)
 
 
-# bench helpers
+# bench functions
 
 def test_largest_gap_takes_the_worst_of_either_sign_in_either_order():
     modelled = {4.0: 1.470e-9, 10.0: 1.085e-9, 50.0: 0.790e-9}

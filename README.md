@@ -104,9 +104,9 @@ HIT_EN falls first and the other enables one cycle later.
 | First-stage area | printed | 1674.5 um2 (37.3 x 45.0 um) | | drc | layout |
 | Model against transistors, arrival at 4, 10 and 50 fC | at most 15 ps | 7.4 ps | slow_cold | model | model and extracted core |
 | Walk after correction from the width, 4 to 50 fC | stretch, at most 10 ps rms | 5.4 ps | typical | model | model |
-| Sequencer bench failures | 0 | 0 of 650214 checks | | logic | RTL in Icarus |
-| Unknown sequencer outputs after reset | 0 | 0 of 199600 samples | | logic | RTL in Icarus |
-| Routing and DRC violations of the sequencer | 0 | 0 | | flow | routed sequencer |
+| Sequencer bench failures | 0 | 0 of 650214 checks | no corner | logic | RTL in Icarus |
+| Unknown sequencer outputs after reset | 0 | 0 of 199600 samples | no corner | logic | RTL in Icarus |
+| Routing and DRC violations of the sequencer | 0 | 0 | slow and fast | flow | routed sequencer |
 | Setup slack, slow and fast, 5 % derate | at least 0 | 17.92 ns | slow | flow | routed sequencer |
 | Hold slack, slow and fast, 5 % derate | at least 0 | 0.110 ns | fast | flow | routed sequencer |
 
