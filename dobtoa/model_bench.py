@@ -9,7 +9,7 @@ import numpy as np
 
 from dobtoa import model
 from dobtoa.measure import crossing, read_table, slope_at
-from dobtoa.ngspice import SimulationError, Simulator, parse_values
+from dobtoa.ngspice import SimulationError, Simulator, pad_deck, parse_values
 
 CHARGES_FC = (4.0, 10.0, 50.0)
 WALK_GRID_FC = np.geomspace(4.0, 50.0, 25)
@@ -18,25 +18,6 @@ PAD_START = 2e-9
 OVERDRIVES = (0.3, 0.6, 1.2, 2.5, 5.0, 10.0, 24.0)
 PULSE_PERIOD = 25e-9
 ACCURACY = ".option reltol=1e-4"
-
-PREAMP_DECK = """dobtoa model: preamp in its place in the channel
-.include {header}
-.include {netlist}
-.include {root}/circuits/channel.spice
-
-.option sparse
-.param qpad=1f
-
-.include {root}/benches/supplies.spice
-
-.include {root}/benches/harness.spice
-
-* pad: 4 pF and a 500 ps drift current leaving IN
-Cpad in 0 4p
-Ipad in 0 dc 0 ac 1 pwl(0 0 {start} 0 {rise_end} {{2*qpad/550p}} {fall_end} 0)
-
-.end
-"""
 
 DISC_DECK = """dobtoa model: discriminator alone, driven with preamp pulses
 .include {header}
@@ -233,9 +214,8 @@ def channel_from_record(record):
 
 def bench(workdir, header, netlist, root, vdd):
     deck = workdir / "preamp.sp"
-    deck.write_text(PREAMP_DECK.format(
-        header=header, netlist=netlist, root=root, start=f"{PAD_START:g}",
-        rise_end=f"{PAD_START + model.DRIFT_RISE:g}", fall_end=f"{PAD_START + model.ELECTRON_DRIFT:g}"))
+    deck.write_text(pad_deck("dobtoa model: preamp in its place in the channel", header, netlist, root,
+                             start_ns=PAD_START * 1e9, options=".option sparse", ac=True))
 
     # preamp block runs
     with Simulator(str(deck), cwd=workdir, timeout=1200) as simulator:

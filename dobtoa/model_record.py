@@ -1,18 +1,20 @@
 """Walk, width and correction on a fine charge grid, from the model at three corners."""
 
+import concurrent.futures
 import json
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 from dobtoa import model
+from dobtoa.crossed import run_one
 from dobtoa.model_bench import channel_from_record
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 GRID_FC = np.geomspace(3.0, 100.0, 71)
 FIT_FC = (4.0, 50.0)
+CONFIG = pathlib.Path("signoff/channel.toml")
 BUILD = pathlib.Path("build/model-record")
 RECORD = pathlib.Path("doc/model_record.md")
 PLOT = pathlib.Path("doc/walk_correction.png")
@@ -20,20 +22,15 @@ PLOT = pathlib.Path("doc/walk_correction.png")
 
 def run_corners():
     """Model bench at each corner through signoff, three at a time."""
-    runs = {}
-    for corner in CORNERS:
-        print(f"model-record: model bench at {corner}", flush=True)
-        runs[corner] = subprocess.Popen(
-            ["signoff", "sim", "signoff/channel.toml", "model", "--corner", corner,
-             "--out", str(BUILD / corner)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    print(f"model-record: model bench at {', '.join(CORNERS)}", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        runs = list(pool.map(lambda corner: run_one("model", corner, config=CONFIG, out=BUILD), CORNERS))
     records = {}
-    for corner, run in runs.items():
-        output, _ = run.communicate()
-        (BUILD / f"{corner}.log").write_text(output)
-        path = BUILD / corner / "spec" / "model" / corner / "model.json"
+    for run in runs:
+        path = run.folder / "spec" / "model" / run.corner / "model.json"
         if run.returncode != 0 or not path.is_file():
-            sys.exit(f"model-record: the model bench failed at {corner}, see {BUILD / corner}.log")
-        records[corner] = json.loads(path.read_text())
+            sys.exit(f"model-record: the model bench failed at {run.corner}, see {BUILD}/model_{run.corner}.log")
+        records[run.corner] = json.loads(path.read_text())
     return records
 
 

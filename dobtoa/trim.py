@@ -4,30 +4,12 @@ import os
 import pathlib
 import sys
 
-from dobtoa.ngspice import SimulationError, Simulator, parse_values
+from dobtoa.ngspice import SimulationError, Simulator, pad_deck, parse_values
 
 TARGET_FC = 2.0
 MID_CODE = 16
 LSB_GUESS_FC = 0.197
 CODES = range(32)
-
-DECK = """dobtoa trim search
-.include {header}
-.include {netlist}
-.include {root}/circuits/channel.spice
-
-.param qpad=2f
-
-.include {root}/benches/supplies.spice
-
-.include {root}/benches/harness.spice
-
-* pad: 4 pF and a 500 ps drift current leaving IN at 5 ns
-Cpad in 0 4p
-Ipad in 0 pwl(0 0 5n 0 5.05n {{2*qpad/550p}} 5.55n 0)
-
-.end
-"""
 
 def bisect_threshold(hits_at, low, high, steps):
     """Smallest charge that gives a hit, by bisection between low and high (fC)."""
@@ -130,8 +112,8 @@ def main():
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck = workdir / "trim.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"],
-                                netlist=os.environ["SIGNOFF_NETLIST"], root=root))
+    deck.write_text(pad_deck("dobtoa trim search", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                             root, start_ns=5, charge="2f"))
 
     # search one sample in one ngspice process, so its mismatch draw stays fixed
     print(f"trim: sample {os.environ.get('SIGNOFF_SEED', '?')} at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)

@@ -255,3 +255,14 @@ def test_pwl_points_place_pulses_one_period_apart():
     assert values[:, 1].max() == pytest.approx(0.8)
     late = values[values[:, 1] > 0.75, 0]
     assert late.min() > 35e-9
+
+
+def test_pad_deck_places_the_drift_pulse():
+    from dobtoa.ngspice import pad_deck
+    text = pad_deck("title", "h.spice", "n.spice", "/root", start_ns=5, charge="2f")
+    assert text.startswith("title\n")
+    assert "Ipad in 0 pwl(0 0 5n 0 5.05n {2*qpad/550p} 5.55n 0)" in text
+    assert ".param qpad=2f" in text
+    small = pad_deck("title", "h.spice", "n.spice", "/root", start_ns=2, options=".option sparse", ac=True)
+    assert "Ipad in 0 dc 0 ac 1 pwl(0 0 2n 0 2.05n {2*qpad/550p} 2.55n 0)" in small
+    assert ".option sparse" in small

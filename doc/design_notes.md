@@ -284,3 +284,15 @@ fire with no charge at code 16 (trim bench, extracted core, `make datasheet-data
 replica side agrees with a 64-sample DC run (3.9 mV against 3.6 mV), so the gap lies in
 the discriminator. It was not traced further, and the model's spread is printed as a
 figure of its own rather than compared with a row. The trim range covers every sample.
+
+## Series noise fit lost its small column
+The first fit of the series noise density, i_n^2 = i_p^2 + (2 pi f Cin e_n)^2 over 20 to
+500 MHz, solved the two columns as they came. They differ by about 40 decades, the least
+squares dropped the small one, and e_n came out 1.90 nV/sqrt(Hz) instead of 1.79 at
+typical. A test on a spectrum with a known answer caught it. The columns are now scaled
+to unit length before the solve (doc/datasheet_runs.py).
+
+## Model bench read no device figures
+The first model bench read the replica devices as @xch.xdac.xmrep..., without the m.
+prefix of a MOS instance, and ngspice stopped with "no such device". The names now carry
+the prefix, and the bench fails on any ngspice error rather than reading a stale value.
