@@ -12,7 +12,8 @@ LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.
 WIDTH = 640
 
 
-def plot(cell, gds, png):
+def plot(cell, gds, png, width=WIDTH, shown=None):
+    """Draw a GDS at its own aspect; shown, if given, holds the (layer, datatype) pairs to draw."""
     if not gds.is_file():
         sys.exit(f"plot_layout: no layout {gds}, run make layout first")
     if not LAYER_PROPERTIES.is_file():
@@ -23,14 +24,21 @@ def plot(cell, gds, png):
     view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
+    if shown is not None:
+        layer = view.begin_layers()
+        while not layer.at_end():
+            properties = layer.current()
+            properties.visible = (properties.source_layer, properties.source_datatype) in shown
+            view.set_layer_properties(layer, properties)
+            layer.next()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
 
     # keep the aspect of the cell's box
     box = view.active_cellview().layout().top_cell().dbbox()
-    height = max(200, int(WIDTH * box.height() / box.width()))
-    view.save_image(str(png), WIDTH, height)
+    height = max(200, int(width * box.height() / box.width()))
+    view.save_image(str(png), width, height)
     print(f"plot_layout: {cell} ({box.width():.1f} x {box.height():.1f} um) -> {png}")
 
 
