@@ -24,17 +24,19 @@ XI0b_p T0B TRIM0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.
 XI0_n T0 T0B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI0_p T0 T0B VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* replica of the preamp at 1/8, one finger of each device
+* replica of the preamp at 3/8, in the preamp's finger widths
 * The follower closes the diode loop, so the cascode drain sits at the preamp's
 * cascode node and both input devices see the same Vds and current density.
-* The follower body is tied to VBASE in its own isolated p-well, as in the preamp.
-* The load and bleed gates are the preamp's own lines, so the mismatch of the
-* bias mirrors is common to both branches.
-XMrep XR VBASE VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=18.75 L=0.15 ad=5.438 as=5.438 pd=38.08 ps=38.08
-XMrcas RD VCAS XR VSSA sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMrbleed XR VBPB_PA VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMrload RD VBP_PA VDDA VDDA sky130_fd_pr__pfet_01v8 W=17.5 L=0.25 nf=2 ad=2.537 as=5.075 pd=18.08 ps=36.16
-XMrsf VDDA RD VBASE VBASE sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The replica's input is the largest term of the threshold spread, so it is
+* 3/8 of the preamp (6 of its 16 fingers) and not smaller. The load and bleed
+* gates are the preamp's own lines, so the mismatch of the bias mirrors is
+* common to both branches. The follower body is tied to VBASE in its own
+* isolated p-well, as in the preamp.
+XMrep XR VBASE VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=56.25 L=0.15 nf=6 ad=8.156 as=10.88 pd=57.99 ps=77.32
+XMrcas RD VCAS XR VSSA sky130_fd_pr__nfet_01v8_lvt W=7.5 L=0.15 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16
+XMrbleed XR VBPB_PA VDDA VDDA sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMrload RD VBP_PA VDDA VDDA sky130_fd_pr__pfet_01v8 W=52.5 L=0.25 nf=6 ad=7.613 as=10.15 pd=54.24 ps=72.32
+XMrsf VDDA RD VBASE VBASE sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * follower sink, 20 uA of follower plus the 25.5 units that land on VBASE
 XMrsink VBASE VBN_PA VSSA VSSA sky130_fd_pr__nfet_01v8 W=7.5 L=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -68,11 +70,12 @@ XMup11 PU PU VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 p
 XRth VREF VBASE VSSA sky130_fd_pr__res_high_po w=1.41 l=5.62
 XCref VREF VDDA sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
-* offset sink, 5.4 LSB
-* Two NMOS units in series carry 0.45 of a unit without a narrower device,
-* which is 5.4 DAC units, so code 16 sits 10.6 LSB above VBASE.
-XMsink1 VREF VBN_PA NS VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink2 NS VBN_PA VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* offset sink, 6 LSB
+* Two NMOS devices of W=2.2 in series carry 0.5 of a VBN_PA unit, which is 6.0
+* DAC units, so code 16 sits 10 LSB above VBASE. With the 0.1 fC of overdrive
+* that a pulse needs at that threshold, code 16 fires at 2 fC at typical.
+XMsink1 VREF VBN_PA NS VSSA sky130_fd_pr__nfet_01v8 W=2.2 L=1 ad=0.638 as=0.638 pd=4.78 ps=4.78
+XMsink2 NS VBN_PA VSSA VSSA sky130_fd_pr__nfet_01v8 W=2.2 L=1 ad=0.638 as=0.638 pd=4.78 ps=4.78
 
 * binary-weighted unit sources, steered to VREF or to VBASE
 * Units of W=1 L=4 run at 0.8 uA in strong inversion for matching. lvt

@@ -9,7 +9,9 @@ import sys
 from dobtoa.loopgain import double_injection, phase_margin
 from dobtoa.measure import read_table
 
-GATE_LINE = re.compile(r"^(XMrep\s+\S+\s+)VBASE(\s+.*)$", re.IGNORECASE | re.MULTILINE)
+# a MOS whose gate is VBASE: the replica input, one line in the schematic and one a finger extracted
+GATE_LINE = re.compile(r"^(X\S*\s+\S+\s+)VBASE(\s+\S+\s+\S+\s+sky130_fd_pr__[np]fet\S*.*)$",
+                       re.IGNORECASE | re.MULTILINE)
 
 DECK = """dobtoa replica: loop gain of the trim DAC replica, broken at the replica gate
 .include {header}
@@ -46,7 +48,7 @@ wrdata injection.txt tv_re tv_im ti_re ti_im
 """
 
 def open_loop(netlist):
-    """Move the replica's gate off VBASE onto its own net VGATE inside trim_dac."""
+    """Move every replica gate off VBASE onto its own net VGATE inside trim_dac."""
     start = re.search(r"^\.subckt\s+trim_dac\b", netlist, re.IGNORECASE | re.MULTILINE)
     if not start:
         raise ValueError("no trim_dac subcircuit in the netlist")
@@ -55,8 +57,8 @@ def open_loop(netlist):
         raise ValueError("trim_dac subcircuit has no .ends")
     body = netlist[start.start():start.end() + end.start()]
     opened, count = GATE_LINE.subn(r"\1VGATE\2", body)
-    if count != 1:
-        raise ValueError(f"expected one replica device on VBASE, found {count}")
+    if count < 1:
+        raise ValueError("no replica gate on VBASE in trim_dac")
     return netlist.replace(body, opened)
 
 def read_injection(path):

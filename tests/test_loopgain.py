@@ -134,6 +134,18 @@ def test_open_loop_refuses_a_netlist_it_cannot_open():
         open_loop(NETLIST.replace(".ends trim_dac\n", ""))
 
 
+def test_open_loop_moves_every_extracted_finger():
+    extracted = NETLIST.replace(
+        "XMrep XR VBASE VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=18.75 L=0.15\n",
+        "X3 XR VBASE VSSA VSSA sky130_fd_pr__nfet_01v8_lvt ad=1.5 w=9.38 l=0.15\n"
+        "X4 VSSA VBASE XR VSSA sky130_fd_pr__nfet_01v8_lvt ad=1.5 w=9.38 l=0.15\n"
+        "X5 VBASE RD VDDA sky130_fd_pr__res_high_po_0p35 l=3\n")
+    opened = open_loop(extracted)
+    print(opened)
+    assert "X3 XR VGATE VSSA VSSA" in opened and "X4 VSSA VGATE XR VSSA" in opened
+    assert "X5 VBASE RD VDDA" in opened and "XMrsf VDDA RD VBASE VBASE" in opened
+
+
 def test_read_injection(tmp_path):
     path = tmp_path / "injection.txt"
     rows = [f"{f:e} 2.0 {f:e} -1.0 {f:e} 3.0 {f:e} 0.5" for f in (1e3, 1e4, 1e5)]
