@@ -5,11 +5,12 @@ BUILD := build
 CORNER ?= typical
 CONFIG := signoff/channel.toml
 
-.PHONY: all setup rtl layout channel test signoff bench plots layout-plots crossed headroom model-record datasheet-data clean
+.PHONY: all setup rtl layout channel test signoff results bench plots layout-plots crossed headroom model-record datasheet-data clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
-CELLS := preamp disc_front
+CELLS := preamp disc_front disc_back trim_dac
+CONFIGS := channel preamp disc_front disc_back trim_dac
 
 all: rtl layout
 
@@ -66,7 +67,11 @@ test: setup rtl
 	$(PYTHON) -m pytest -v tests
 
 signoff: setup rtl layout
-	for config in signoff/channel.toml signoff/preamp.toml signoff/disc_front.toml; do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
+
+# results tables of the README and the datasheet from the last signoff run of each configuration
+results:
+	$(PYTHON) doc/results.py
 
 # doc/channel_typical.png from the channel bench
 plots: setup rtl layout
@@ -85,8 +90,8 @@ datasheet-data: setup layout
 	$(PYTHON) doc/datasheet_runs.py
 	$(PYTHON) doc/plot_datasheet.py
 
-# crossed corners on the schematic, outside CI, into doc/crossed_corners.md
-crossed: setup rtl
+# every bench at the six crossed corners through signoff, outside CI, into doc/crossed_corners.md
+crossed: setup rtl layout
 	$(PYTHON) -m dobtoa.crossed
 
 # headroom of the tails and loads at one corner, on the schematic

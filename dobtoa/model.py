@@ -250,6 +250,28 @@ class Channel:
         slope = slope_at(t, v, self.threshold, "rise")
         return rise - self.start, self.fall.time(t, v, self.threshold) - rise, slope
 
+    def fires_within(self, charge, window):
+        """True when HIT rises within window of the start of the pad pulse."""
+        t, v = self.pulse(charge)
+        overdrive = v.max() - self.threshold
+        if overdrive <= 0:
+            return False
+        rise = crossing(t, v, self.threshold, "rise") + float(self.rise_delay(overdrive))
+        return rise - self.start < window
+
+    def effective_threshold(self, window, high=20e-15, steps=24):
+        """Smallest charge whose HIT rises within window of the pad pulse, by bisection."""
+        if not self.fires_within(high, window):
+            raise ValueError(f"{high * 1e15:.3g} fC does not fire within {window * 1e9:.3g} ns")
+        low = 0.0
+        for _ in range(steps):
+            middle = 0.5 * (low + high)
+            if self.fires_within(middle, window):
+                high = middle
+            else:
+                low = middle
+        return high
+
     def jitter(self, charge):
         """Noise over slope at the threshold."""
         _, _, slope = self.hit(charge)

@@ -1,5 +1,6 @@
 """Model bench: block runs, fit, and the model against the whole channel."""
 
+import dataclasses
 import json
 import os
 import pathlib
@@ -10,6 +11,7 @@ import numpy as np
 from dobtoa import model
 from dobtoa.measure import crossing, read_table, slope_at
 from dobtoa.ngspice import SimulationError, Simulator, pad_deck, parse_values
+from dobtoa.trim import WINDOW_NS
 
 CHARGES_FC = (4.0, 10.0, 50.0)
 WALK_GRID_FC = np.geomspace(4.0, 50.0, 25)
@@ -17,6 +19,7 @@ LARGE_FC = 100.0
 PAD_START = 2e-9
 OVERDRIVES = (0.3, 0.6, 1.2, 2.5, 5.0, 10.0, 24.0)
 PULSE_PERIOD = 25e-9
+SEARCH_WINDOW = WINDOW_NS * 1e-9
 ACCURACY = ".option reltol=1e-4"
 
 DISC_DECK = """dobtoa model: discriminator alone, driven with preamp pulses
@@ -48,6 +51,25 @@ Cw_hit hit 0 20f
 * is stiff to avoid filtering them twice.
 Vin src 0 dc {base} ac 1 pwl({points})
 Rin src pa_out 10
+
+.end
+"""
+
+DEVICE_DECK = """dobtoa model: replica device figures on the schematics
+.include {header}
+.include {root}/circuits/preamp.spice
+.include {root}/circuits/bias.spice
+.include {root}/circuits/trim_dac.spice
+.include {root}/circuits/injector.spice
+.include {root}/circuits/disc_front.spice
+.include {root}/circuits/disc_back.spice
+.include {root}/circuits/channel.spice
+
+.include {root}/benches/supplies.spice
+
+.include {root}/benches/harness.spice
+
+Cpad in 0 4p
 
 .end
 """
@@ -93,18 +115,34 @@ def pwl_points(pulses, base, period, first):
     return " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
 
 
+def device_figures(workdir, header, root):
+    """gm and drain current of the replica's devices, from an operating point of the schematics.
+
+    The drawn cells are extracted finger by finger under other names, so the figures that
+    refer the replica's current errors to its gate come from the schematic channel.
+    """
+    deck = workdir / "devices.sp"
+    deck.write_text(DEVICE_DECK.format(header=header, root=root))
+    names = [f"{kind}_{name}" for name in REPLICA_DEVICES for kind in ("gm", "id")]
+    with Simulator(str(deck), cwd=workdir) as simulator:
+        text = simulator.command(
+            "op",
+            *[f"let gm_{name} = @{device}[gm]" for name, device in REPLICA_DEVICES.items()],
+            *[f"let id_{name} = abs(@{device}[id])" for name, device in REPLICA_DEVICES.items()],
+            "print " + " ".join(names))
+    return parse_values(text, names)
+
+
 def simulate_preamp(simulator, workdir, vdd):
     """Operating point, AC, noise and a large pulse of the preamp in the channel."""
     values = {}
-    text = simulator.command(
-        "op",
-        "let base = v(xch.pa_out)",
-        "let vref = v(xch.vref)",
-        *[f"let gm_{name} = @{device}[gm]" for name, device in REPLICA_DEVICES.items()],
-        *[f"let id_{name} = abs(@{device}[id])" for name, device in REPLICA_DEVICES.items()],
-        "print base vref " + " ".join(f"gm_{name} id_{name}" for name in REPLICA_DEVICES))
-    names = ["base", "vref"] + [f"{kind}_{name}" for name in REPLICA_DEVICES for kind in ("gm", "id")]
-    values.update(parse_values(text, names))
+    text = simulator.command("op", "let base = v(xch.pa_out)", "let vref = v(xch.vref)", "print base vref")
+    values.update(parse_values(text, ["base", "vref"]))
+
+    # one trim code up, for the step
+    text = simulator.command(f"alter vt0 dc = {vdd:.4f}", "op", "let vref_up = v(xch.vref)", "print vref_up",
+                             "alter vt0 dc = 0")
+    values["lsb"] = parse_values(text, ["vref_up"])["vref_up"] - values["vref"]
 
     log("AC response at PA_OUT")
     simulator.command("ac dec 40 100k 5g", "wrdata ac.txt v(xch.pa_out)", "destroy all")
@@ -185,15 +223,15 @@ def spread_terms(values, front_gain):
     gm_in = values["gm_input"]
     pair = model.pair_offset
     return {
-        # preamp input against its 1/8 replica
+        # preamp input against its 3/8 replica
         "input_vs_replica": np.hypot(model.PELGROM["nfet_01v8_lvt"] / np.sqrt(150 * 0.15),
-                                     model.PELGROM["nfet_01v8_lvt"] / np.sqrt(18.75 * 0.15)),
+                                     model.PELGROM["nfet_01v8_lvt"] / np.sqrt(56.25 * 0.15)),
         "load_currents": values["gm_load"] / gm_in * np.hypot(
             model.PELGROM["pfet_01v8"] / np.sqrt(140 * 0.25),
-            model.PELGROM["pfet_01v8"] / np.sqrt(17.5 * 0.25)),
+            model.PELGROM["pfet_01v8"] / np.sqrt(52.5 * 0.25)),
         "bleed_currents": values["gm_bleed"] / gm_in * np.hypot(
             model.PELGROM["pfet_01v8"] / np.sqrt(80 * 0.5),
-            model.PELGROM["pfet_01v8"] / np.sqrt(10 * 0.5)),
+            model.PELGROM["pfet_01v8"] / np.sqrt(30 * 0.5)),
         # disc_front: two 57.2 x 0.35 lvt fingers a side, sinks taken at a gm ratio of one
         "disc_pair": pair("pfet_01v8_lvt", 57.2, 0.35, count=2),
         "disc_sinks": pair("nfet_01v8", 48, 1),
@@ -221,6 +259,7 @@ def bench(workdir, header, netlist, root, vdd):
     with Simulator(str(deck), cwd=workdir, timeout=1200) as simulator:
         values, freq, response = simulate_preamp(simulator, workdir, vdd)
         preamp_log = list(simulator.log)
+    values.update(device_figures(workdir, header, root))
     preamp = model.fit_transimpedance(freq, response)
     log(f"transimpedance fit within {100 * model.fit_error(preamp, freq, response):.1f} % to 5 GHz")
     saturation = model.Saturation(values["swing"], preamp.dc)
@@ -279,9 +318,12 @@ def bench(workdir, header, netlist, root, vdd):
     widths = np.array([width for _, width, _ in grid])
     coefficients, residual = model.walk_correction(widths, arrivals)
 
-    # threshold spread
+    # threshold and step as the discriminator applies them, and the spread at that gain
+    effective = channel.effective_threshold(SEARCH_WINDOW)
+    step = dataclasses.replace(channel, threshold=threshold + values["lsb"]).effective_threshold(SEARCH_WINDOW) - effective
+    effective_gain = values["lsb"] / step
     terms = spread_terms(values, front_gain)
-    spread = model.threshold_spread(terms, peak_per_charge)
+    spread = model.threshold_spread(terms, effective_gain)
 
     (workdir / "model.json").write_text(json.dumps({
         "num": list(preamp.num), "den": list(preamp.den), "threshold": threshold,
@@ -293,6 +335,9 @@ def bench(workdir, header, netlist, root, vdd):
 
     print(f"gain_mv_fc = {peak_per_charge * 1e-12:.3f}")
     print(f"threshold_fc = {threshold / peak_per_charge * 1e15:.3f}")
+    print(f"threshold_16_fc = {effective * 1e15:.3f}")
+    print(f"step_fc = {step * 1e15:.4f}")
+    print(f"effective_gain_mv_fc = {effective_gain * 1e-12:.3f}")
     print(f"swing_v = {values['swing']:.3f}")
     print(f"walk_ps = {(arrivals.max() - arrivals.min()) * 1e12:.1f}")
     print(f"threshold_spread_fc = {spread * 1e15:.3f}")

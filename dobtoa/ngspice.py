@@ -22,7 +22,7 @@ PAD_DECK = """{title}
 * pad: 4 pF and a 500 ps drift current leaving IN at {start}
 Cpad in 0 4p
 Ipad in 0 {ac}pwl(0 0 {start} 0 {rise_end} {{2*qpad/550p}} {fall_end} 0)
-
+{extra}
 .end
 """
 
@@ -31,9 +31,9 @@ class SimulationError(RuntimeError):
     pass
 
 
-def pad_deck(title, header, netlist, root, start_ns, charge="1f", options="", ac=False):
+def pad_deck(title, header, netlist, root, start_ns, charge="1f", options="", ac=False, extra=""):
     """Deck text of the idle channel with the 4 pF pad, for the netlist a command bench is given."""
-    return PAD_DECK.format(title=title, header=header, netlist=netlist, root=root, options=options,
+    return PAD_DECK.format(title=title, header=header, netlist=netlist, root=root, options=options, extra=extra,
                            charge=charge, ac="dc 0 ac 1 " if ac else "", start=f"{start_ns:g}n",
                            rise_end=f"{start_ns + 0.05:g}n", fall_end=f"{start_ns + 0.55:g}n")
 

@@ -58,6 +58,22 @@ def trim_search(threshold_at, target=TARGET_FC, mid=MID_CODE, lsb=LSB_GUESS_FC, 
         best = min(measured, key=lambda c: abs(measured[c] - target))
     return best, measured[best], measure(mid), measured
 
+# settling pull and static ramp at IN
+# Every transient starts from an operating point with PA_OUT 30 mV under its
+# baseline and releases it 20 ns before the pulse, so HIT starts low even where
+# an operating point at the baseline would land latched inside the hysteresis.
+SEARCH_SOURCES = """
+* settling pull into IN, released before the pulse
+Ipull 0 in pwl(0 {ipull} 10n {ipull} 20n 0)
+* static ramp of the pad current, up from below through zero at 200 ns
+Iramp in 0 pwl(0 {-iramp} 50n {-iramp} 350n {iramp})
+.param ipull=1.5u iramp=0
+"""
+START_NS = 40
+WINDOW_NS = 8
+RAMP_UA = 2.0
+RAMP_ZERO_NS = 200
+
 class ChannelThreshold:
     """Effective threshold of the channel in one ngspice process."""
 
@@ -79,18 +95,52 @@ class ChannelThreshold:
             f"alterparam qpad={charge_fc:.6f}f",
             f"alterparam code={code}",
             "reset",
-            "tran 100p 20n",
-            "meas tran before max v(hit) from=0 to=4.9n",
-            "meas tran after max v(hit) from=5.2n to=20n",
+            f"tran 100p {START_NS + WINDOW_NS}n",
+            f"meas tran before max v(hit) from={START_NS - 5}n to={START_NS - 0.1}n",
+            f"meas tran after max v(hit) from={START_NS + 0.2}n to={START_NS + WINDOW_NS}n",
             "print before after",
             "destroy all")
         values = parse_values(text, ["before", "after"])
         if values["before"] > 0.5 * self.vdd:
-            # HIT already high at the baseline: the threshold lies at or below zero charge
+            # HIT high at the baseline from the no-hit state: the threshold lies below zero charge
             return True
         return values["after"] > 0.5 * self.vdd
 
-    def threshold_at(self, code, guess=TARGET_FC, width=0.6, steps=5):
+    def static_trip(self, code):
+        """PA_OUT above its baseline where HIT rises on a slow ramp of the pad current (mV)."""
+        text = self.simulator.command(
+            "alterparam qpad=0",
+            f"alterparam code={code}",
+            "alterparam ipull=0",
+            f"alterparam iramp={RAMP_UA}u",
+            "reset",
+            "save hit xch.pa_out",
+            "tran 1n 350n 0 2n",
+            f"meas tran vbase find v(xch.pa_out) at={RAMP_ZERO_NS}n",
+            f"meas tran vtrip find v(xch.pa_out) when v(hit)={0.5 * self.vdd:.4f} rise=1",
+            "print vbase vtrip",
+            "destroy all",
+            "alterparam iramp=0",
+            "alterparam ipull=1.5u",
+            "save all")
+        values = parse_values(text, ["vbase", "vtrip"])
+        return (values["vtrip"] - values["vbase"]) * 1e3
+
+    def peak_gain(self, code, charge_fc=4.0):
+        """Peak of PA_OUT over its baseline for one pulse, per fC (mV/fC)."""
+        text = self.simulator.command(
+            f"alterparam qpad={charge_fc:.6f}f",
+            f"alterparam code={code}",
+            "reset",
+            f"tran 10p {START_NS + WINDOW_NS}n",
+            f"meas tran vbase avg v(xch.pa_out) from={START_NS - 5}n to={START_NS - 0.1}n",
+            f"meas tran vpeak max v(xch.pa_out) from={START_NS}n to={START_NS + WINDOW_NS}n",
+            "print vbase vpeak",
+            "destroy all")
+        values = parse_values(text, ["vbase", "vpeak"])
+        return (values["vpeak"] - values["vbase"]) * 1e3 / charge_fc
+
+    def threshold_at(self, code, guess=TARGET_FC, width=0.6, steps=4):
         low, high = max(guess - width, 0.0), guess + width
         for _ in range(4):
             low_hits = self.hits_at(low, code) if low > 0 else False
@@ -103,17 +153,23 @@ class ChannelThreshold:
                 break
         return bisect_threshold(lambda q: self.hits_at(q, code), low, high, steps)
 
-def main():
+def search_deck(title):
+    """Pad deck of the channel with the settling pull and the static ramp."""
+    return pad_deck(title, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], pathlib.Path.cwd(),
+                    start_ns=START_NS, charge="2f", extra=SEARCH_SOURCES)
+
+def bench_environment(name):
+    """Working folder and supply of a command bench run, which signoff sets."""
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
+    missing = [key for key in names if not os.environ.get(key)]
     if missing:
-        sys.exit(f"trim: missing {' '.join(missing)}")
-    root = pathlib.Path.cwd()
-    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+        sys.exit(f"{name}: missing {' '.join(missing)}")
+    return pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+
+def main():
+    workdir, vdd = bench_environment("trim")
     deck = workdir / "trim.sp"
-    deck.write_text(pad_deck("dobtoa trim search", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                             root, start_ns=5, charge="2f"))
+    deck.write_text(search_deck("dobtoa trim search"))
 
     # search one sample in one ngspice process, so its mismatch draw stays fixed
     print(f"trim: sample {os.environ.get('SIGNOFF_SEED', '?')} at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
@@ -139,6 +195,8 @@ def main():
     print(f"trimmed_fc = {threshold:.4f}")
     print(f"untrimmed_fc = {untrimmed:.4f}")
     print(f"threshold_error_fc = {abs(threshold - TARGET_FC):.4f}")
+    print(f"code_margin_low = {code}")
+    print(f"code_margin_high = {CODES[-1] - code}")
     print(f"transients = {channel.transients}")
 
 if __name__ == "__main__":

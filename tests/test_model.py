@@ -1,5 +1,6 @@
 """Tests of the model of errors and noise."""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -266,3 +267,38 @@ def test_pad_deck_places_the_drift_pulse():
     small = pad_deck("title", "h.spice", "n.spice", "/root", start_ns=2, options=".option sparse", ac=True)
     assert "Ipad in 0 dc 0 ac 1 pwl(0 0 2n 0 2.05n {2*qpad/550p} 2.55n 0)" in small
     assert ".option sparse" in small
+
+
+def test_effective_threshold_of_a_known_channel():
+    # output follows the current: peak 1e4 * 2 Q / 550 ps, crossing at 50 ps * Vth / peak
+    delay = model.DelayLaw(0.0, 20e-12 * 0.01, 1.0)       # 20 ps at 10 mV of overdrive
+    channel = model.Channel(fast_gain(), threshold=0.1, rise_delay=delay,
+                            fall=model.FallLaw(0.0, 0.0, 0.0), noise=1e-3, step=0.5e-12, span=4e-9)
+    window = 1e-9
+    charges = np.linspace(2.7e-15, 3.2e-15, 50001)
+    peaks = 1e4 * 2 * charges / 550e-12
+    arrivals = 50e-12 * 0.1 / peaks + 20e-12 * 0.01 / (peaks - 0.1)
+    expected = charges[np.argmax(arrivals < window)]
+    found = channel.effective_threshold(window)
+    print(f"effective threshold {found * 1e15:.4f} fC, expected {expected * 1e15:.4f} fC")
+    assert found == pytest.approx(expected, rel=2e-3)
+    assert found > 0.1 * 550e-12 / 2e4                     # above the static threshold of 2.75 fC
+
+
+def test_effective_threshold_rises_with_a_shorter_window_and_a_higher_threshold():
+    delay = model.DelayLaw(0.0, 20e-12 * 0.01, 1.0)
+    channel = model.Channel(fast_gain(), threshold=0.1, rise_delay=delay,
+                            fall=model.FallLaw(0.0, 0.0, 0.0), noise=1e-3, step=0.5e-12, span=4e-9)
+    long_window, short_window = channel.effective_threshold(2e-9), channel.effective_threshold(0.3e-9)
+    higher = dataclasses.replace(channel, threshold=0.11).effective_threshold(2e-9)
+    print(f"{long_window * 1e15:.4f}, {short_window * 1e15:.4f}, {higher * 1e15:.4f} fC")
+    assert short_window > long_window
+    assert (higher - long_window) == pytest.approx(0.01 * 550e-12 / 2e4, rel=0.05)
+
+
+def test_effective_threshold_refuses_a_window_nothing_meets():
+    delay = model.DelayLaw(5e-9, 0.0, 1.0)
+    channel = model.Channel(fast_gain(), threshold=0.1, rise_delay=delay,
+                            fall=model.FallLaw(0.0, 0.0, 0.0), noise=1e-3, span=4e-9)
+    with pytest.raises(ValueError):
+        channel.effective_threshold(1e-9)

@@ -80,3 +80,66 @@ def test_parse_values_reads_the_last_print():
 def test_parse_values_rejects_missing_or_garbled(text):
     with pytest.raises(SimulationError):
         parse_values(text, ["before", "after"])
+
+
+def dac_line(lsb_mv, offset_codes=5.4):
+    return [lsb_mv * (code - offset_codes) for code in range(32)]
+
+
+def test_effective_steps_take_the_measured_gain():
+    from dobtoa.dac import effective_steps
+    dac = dac_line(1.2)
+    codes = (11, 16, 21, 26, 31)
+    # gain 6 mV/fC with 0.6 fC of overdrive: 0.2 fC a code, not 1.2 / 6.44 at the peak gain
+    thresholds = [dac[code] / 6.0 + 0.6 for code in codes]
+    steps, gains = effective_steps(dac, codes, thresholds)
+    print(f"steps {steps.min():.4f} to {steps.max():.4f} fC, span {steps.sum():.3f} fC")
+    assert steps == pytest.approx([0.2] * 31, rel=1e-9)
+    assert gains == pytest.approx([6.0] * 4, rel=1e-9)
+    assert steps.sum() == pytest.approx(6.2, rel=1e-9)
+
+
+def test_effective_steps_follow_each_segment_and_a_large_step():
+    from dobtoa.dac import effective_steps
+    dac = dac_line(1.0)
+    dac[16:] = [value + 0.5 for value in dac[16:]]       # a large step from code 15 to 16
+    codes = (11, 16, 21, 26, 31)
+    gains_true = [5.0, 5.0, 4.0, 4.0]                    # gain falls towards the top codes
+    thresholds = [1.0]
+    for index in range(1, len(codes)):
+        thresholds.append(thresholds[-1] + (dac[codes[index]] - dac[codes[index - 1]]) / gains_true[index - 1])
+    steps, gains = effective_steps(dac, codes, thresholds)
+    print(f"largest step {steps.max():.4f} fC at code {steps.argmax()}")
+    assert gains == pytest.approx(gains_true, rel=1e-9)
+    assert steps.argmax() == 15 and steps.max() == pytest.approx(1.5 / 5.0, rel=1e-9)
+    assert steps[0] == pytest.approx(1.0 / 5.0, rel=1e-9)       # below code 11: first segment's gain
+    assert steps[30] == pytest.approx(1.0 / 4.0, rel=1e-9)
+    # the same data with the segments in the other order gives the mirrored largest step
+    flipped = [-value for value in dac[::-1]]
+    thresholds_flipped = [-value for value in thresholds[::-1]]
+    steps_flipped, _ = effective_steps(flipped, [31 - code for code in codes[::-1]], thresholds_flipped)
+    assert steps_flipped.argmax() == 15 and steps_flipped.max() == pytest.approx(0.3, rel=1e-9)
+
+
+@pytest.mark.parametrize("dac, codes, thresholds", [
+    ([1.0], (0,), [1.0]),
+    (dac_line(1.2), (11,), [1.0]),
+    (dac_line(1.2), (11, 16), [2.0, 1.0]),                   # falling threshold: swapped sign
+    (dac_line(1.2), (16, 11), [1.0, 2.0]),
+    (dac_line(1.2), (11, 40), [1.0, 2.0]),
+    (dac_line(1.2)[:-1] + [float("nan")], (11, 16), [1.0, 2.0]),
+    (dac_line(1.2), (11, 16), [1.0, float("nan")]),
+    (dac_line(1.2), (11, 16, 21), [1.0, 2.0]),
+])
+def test_effective_steps_reject_bad_input(dac, codes, thresholds):
+    from dobtoa.dac import effective_steps
+    print(f"codes {codes}, thresholds {thresholds}")
+    with pytest.raises(ValueError):
+        effective_steps(dac, codes, thresholds)
+
+
+def test_code_bits_put_trim4_first():
+    from dobtoa.dac import code_bits
+    assert code_bits(16) == [1, 0, 0, 0, 0]
+    assert code_bits(5) == [0, 0, 1, 0, 1]
+    assert code_bits(31) == [1, 1, 1, 1, 1]
