@@ -90,9 +90,10 @@ datasheet-data: setup layout
 	$(PYTHON) doc/datasheet_runs.py
 	$(PYTHON) doc/plot_datasheet.py
 
-# every bench at the six crossed corners through signoff, outside CI, into doc/crossed_corners.md
+# every bench, or those in BENCHES, at the six crossed corners through signoff, outside CI,
+# into doc/crossed_corners.md
 crossed: setup rtl layout
-	$(PYTHON) -m dobtoa.crossed
+	$(PYTHON) -m dobtoa.crossed $(BENCHES)
 
 # headroom of the tails and loads at one corner, on the schematic
 headroom: setup rtl

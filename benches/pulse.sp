@@ -3,6 +3,7 @@ dobtoa pulse: rise time of the preamplifier alone at 10 fC
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/trim_dac.spice
 .include $ROOT/circuits/disc_front.spice
+.include $ROOT/circuits/channel.spice
 
 .param qpad=10f tpad=2n
 
@@ -18,6 +19,7 @@ Ipad in 0 pwl(0 0 {tpad} 0 {tpad+10p} {2*qpad/500p} {tpad+500p} 0)
 
 * preamplifier under test
 Xpa in pa_out vbp_pa vbpb_pa vbn_pa vcas vdda 0 preamp
+Xpa_loads in pa_out vdda 0 preamp_loads
 
 * load: discriminator input against the DAC threshold, stage-2 inputs as capacitors
 Xdac trim4 trim3 trim2 trim1 trim0 vref vbp_pa vbpb_pa vbn_pa vcas vdda 0 trim_dac

@@ -9,6 +9,7 @@ Xbias IREF EN_BIAS EN_PA EN_DISC VBP_PA VBPB_PA VBN_PA VCAS VBP_DISC VDDA VSSA b
 * front end
 Xinj CAL CAL_EN VCAL IN VDDA VSSA injector
 Xpa IN PA_OUT VBP_PA VBPB_PA VBN_PA VCAS VDDA VSSA preamp
+Xpa_loads IN PA_OUT VDDA VSSA preamp_loads
 Xdac TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VBP_PA VBPB_PA VBN_PA VCAS VDDA VSSA trim_dac
 
 * discriminator
@@ -17,10 +18,8 @@ Xdb DF_P DF_N HIT EN_DISC HIT_EN VBP_DISC VDDA VSSA disc_back
 
 * wire load estimates
 * Plain capacitors stand for the routing between blocks, about 0.1 fF/um of
-* metal over substrate. The drawn preamp and disc_front carry their own wiring
-* in the extracted netlist, and PA_OUT runs from one to the other where they
-* abut, so it has no estimate.
-Cw_in IN VSSA 30f
+* metal over substrate. The drawn cells carry their own wiring in the
+* extracted netlist.
 Cw_ref VREF VSSA 25f
 Cw_dfp DF_P VSSA 5f
 Cw_dfn DF_N VSSA 5f
@@ -31,6 +30,19 @@ Cw_vbn_pa VBN_PA VSSA 40f
 Cw_vcas VCAS VSSA 40f
 Cw_vbp_disc VBP_DISC VSSA 40f
 
+.ends channel
+
+* preamplifier surroundings, shared by the channel and the preamp-alone bench
+.subckt preamp_loads IN PA_OUT VDDA VSSA
+
+* IN and PA_OUT wire load estimates
+* PA_OUT keeps its estimate from the route between the preamp and disc_front
+* ports until the channel is drawn and extracted as one. Both ports sit 9.0 um
+* above their cells' bottom edges, so with the cells abutted the route is a
+* metal2 strap under a micron long.
+Cw_in IN VSSA 30f
+Cw_pa_out PA_OUT VSSA 0.2f
+
 * follower p-well to deep n-well junction
 * Magic extracts no device for this junction, and the kit's diode model has a
 * series resistance of a few pico-ohms that stalls the transient. The drawn
@@ -39,4 +51,4 @@ Cw_vbp_disc VBP_DISC VSSA 40f
 * 0.28 fF/um, so 57 fF.
 Cw_pwell PA_OUT VDDA 57f
 
-.ends channel
+.ends preamp_loads

@@ -59,15 +59,15 @@ XMup10 PU PU VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 p
 XMup11 PU PU VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * threshold resistor and filter
-* Rth x Iunit is about 1.27 mV, a step of 0.197 fC at the typical gain of
-* 6.43 mV/fC with the core extracted. It is set last, after every change that
-* moves the gain.
+* Rth x Iunit is about 1.10 mV, a step of 0.197 fC in charge at which HIT
+* fires at typical, where the effective gain at the crossing is 5.6 mV/fC with
+* every drawn cell extracted. It is set last, after every change that moves the
+* gain or the discriminator's speed.
 * The filter capacitor goes to VDDA, not VSSA. PA_OUT carries about 80 % of a
 * fast VDDA step, because Y couples to VDDA through the load and the follower,
-* and VREF must carry the same share. With the pair's INN gates (about 0.4 pF
-* to the bypassed tail), 1.46 pF to VDDA gives that share, and Rth x C lets
-* VREF recover with the preamp.
-XRth VREF VBASE VSSA sky130_fd_pr__res_high_po w=1.41 l=5.62
+* and VREF must carry the same share, which 1.46 pF to VDDA gives in the supply
+* bench. Rth x C lets VREF recover with the preamp.
+XRth VREF VBASE VSSA sky130_fd_pr__res_high_po w=1.41 l=4.73
 XCref VREF VDDA sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * offset sink, 6 LSB

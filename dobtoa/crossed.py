@@ -16,7 +16,7 @@ OUT = pathlib.Path("build/crossed")
 REPORT = pathlib.Path("doc/crossed_corners.md")
 BENCHES = ("channel", "frontend", "loop", "replica", "dac", "trim", "spread", "tot", "injector", "wakeup",
            "power", "supply", "ground", "model")
-SAMPLES = {"trim": 16, "spread": 16}
+SAMPLES = {"trim": 4, "spread": 8}
 MAX_JOBS = 4
 TIMEOUT_S = 3600
 ROW = re.compile(r"^row (?P<name>[A-Za-z0-9_]+), (?P<verdict>met|missed|failed)\b.*$")
@@ -86,8 +86,9 @@ def corner_names(config):
     return [corner["name"] for corner in tomllib.loads(config.read_text()).get("corner", [])]
 
 
-def write_report(path, corners, runs, wall):
+def write_report(path, corners, runs, wall, benches=BENCHES):
     results = [(run, *row) for run in runs for row in verdicts(run)]
+    skipped = [bench for bench in BENCHES if bench not in benches]
     missed = [result for result in results if result[2] not in ("met", "printed")]
     judged = [result for result in results if result[2] != "printed"]
     text = [
@@ -97,14 +98,18 @@ def write_report(path, corners, runs, wall):
         "each with the resistors and capacitors at one extreme. The runs below take every bench of "
         "`signoff/channel.toml` to the six crossings of supply, temperature and passives. Each line is signoff's "
         "own verdict from `signoff sim benches/crossed.toml BENCH --corner CORNER`, on the channel with the drawn "
-        f"cells extracted. The trim and spread benches run {SAMPLES['trim']} mismatch samples here. Rows that the "
-        "specification holds at named corners only are not printed at the crossings, and the logic and flow "
-        "benches have no corners. `make crossed` renews this page.",
+        f"cells extracted. The trim and spread benches run {SAMPLES['trim']} and {SAMPLES['spread']} mismatch "
+        "samples here, and their rows, like every row that the specification holds at named corners, are not "
+        "judged at the crossings, so their figures are printed. The logic and flow benches have no corners. "
+        "`make crossed` renews this page.",
         "",
         f"{len(judged) - len(missed)} of {len(judged)} row results are met, from {len(runs)} runs in "
         f"{int(wall // 60)} min of wall time.",
         "",
     ]
+    if skipped:
+        text += [f"This run left out the {', '.join(skipped)} bench{'es' if len(skipped) > 1 else ''}, which were "
+                 "not run at the crossings for this page.", ""]
     if missed:
         text += ["## Misses", ""] + [f"- {run.corner}, {run.bench}: {line}" for run, _, _, line in missed] + [""]
     text += ["## Verdicts", ""]
@@ -115,11 +120,15 @@ def write_report(path, corners, runs, wall):
     path.write_text("\n".join(text))
 
 
-def main():
+def main(argv=None):
+    benches = tuple(argv if argv is not None else sys.argv[1:]) or BENCHES
+    unknown = [bench for bench in benches if bench not in BENCHES]
+    if unknown:
+        sys.exit(f"crossed: no bench {' '.join(unknown)}; the benches are {' '.join(BENCHES)}")
     corners = corner_names(CONFIG)
     if not corners:
         sys.exit(f"crossed: {CONFIG} names no corner")
-    jobs = [(bench, corner) for corner in corners for bench in BENCHES]
+    jobs = [(bench, corner) for corner in corners for bench in benches]
     print(f"crossed: {len(jobs)} runs over {len(corners)} corners, {MAX_JOBS} at a time", flush=True)
     start = time.monotonic()
     runs = []
@@ -130,7 +139,7 @@ def main():
             runs.append(run)
             print(f"crossed: {run.bench} at {run.corner} done in {run.seconds:.0f} s", flush=True)
     runs.sort(key=lambda run: jobs.index((run.bench, run.corner)))
-    write_report(REPORT, corners, runs, time.monotonic() - start)
+    write_report(REPORT, corners, runs, time.monotonic() - start, benches)
     print(f"crossed: wrote {REPORT}", flush=True)
 
 

@@ -49,6 +49,7 @@ NOISE_GROUPS = (
     ("bleed source", ("xch.xpa.xmbleed",)),
     ("PMOS load", ("xch.xpa.xmload",)),
     ("feedback resistor Rf", ("xch.xpa.xrf",)),
+    ("discharge diode", ("xch.xpa.xmdis",)),
     ("follower and its sink", ("xch.xpa.xmsf", "xch.xpa.xmsink")),
     ("bias lines", ("xch.xbias", "xpr1", "xpr2")),
     ("DAC and VREF", ("xch.xdac",)),

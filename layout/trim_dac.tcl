@@ -1,7 +1,7 @@
 # dobtoa threshold trim DAC layout
 
 # Set the threshold resistor length, which follows the measured trim step
-set rth_length 5.62
+set rth_length 4.73
 
 load trim_dac -silent
 units microns

@@ -72,3 +72,17 @@ def test_configuration_adds_six_crossings():
     print(f"crossed corners: {names}")
     assert len(names) == 6 and len(set(names)) == 6
     assert "include = \"signoff/channel.toml\"" in crossed.CONFIG.read_text()
+
+
+def test_report_names_the_benches_left_out(tmp_path):
+    print("writing a report of the tot bench alone")
+    path = tmp_path / "crossed.md"
+    crossed.write_report(path, ["fast_hot_1v71_rc_high"], [run(LOG)], 60.0, benches=("tot",))
+    text = path.read_text()
+    assert "left out the channel, frontend" in text and ", tot," not in text
+
+
+def test_unknown_bench_is_refused():
+    print("asking for a bench that does not exist")
+    with pytest.raises(SystemExit):
+        crossed.main(["nobench"])

@@ -10,11 +10,11 @@ releases the bias, the preamplifier and the discriminator in turn and masks hits
 they are valid.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice
-with junction areas. The preamplifier and the first discriminator stage are drawn in Magic
-from the kit's device generators, and the channel benches simulate their extracted
-netlists. The other blocks are simulated from their schematics with estimated wire loads.
-The sequencer is synthesisable SystemVerilog and runs inside the transistor benches
-through d_cosim.
+with junction areas. The preamplifier, both discriminator blocks and the threshold DAC are
+drawn in Magic from the kit's device generators, and the channel benches simulate their
+extracted netlists. The bias network and the injector are simulated from their schematics
+with estimated wire loads. The sequencer is synthesisable SystemVerilog and runs inside
+the transistor benches through d_cosim.
 
 ## Block diagram
 
@@ -23,11 +23,11 @@ through d_cosim.
                  \   |   /
                  [injector]  MIM drawn at 73.5 fF
                      |
- IN (pad, 4 pF) -----+-----[[preamp]]----- PA_OUT -----[[disc_front]]--[disc_back]--- HIT
-                        Rf, Cf, cascoded lvt input,     +      -       stages 2 and 3,
-                        bleed, source follower          |      |       hysteresis, HIT_EN gate
-                                                        |    VREF (filter to VDDA)
-                                 [trim_dac: 1/8 cascoded replica + Rth]  <-- TRIM[4:0]
+ IN (pad, 4 pF) -----+-----[[preamp]]----- PA_OUT -----[[disc_front]]--[[disc_back]]--- HIT
+                        Rf, Cf, PMOS discharge,         +      -        stages 2 and 3,
+                        cascoded lvt input, bleed,      |      |        hysteresis, HIT_EN gate
+                        source follower                 |    VREF (filter to VDDA)
+                                 [[trim_dac: 3/8 cascoded replica + Rth]]  <-- TRIM[4:0]
  IREF (10 uA) --[bias]-- bias lines to every block
                   ^ EN_BIAS  EN_PA  EN_DISC          HIT_EN
                   |                                     |
@@ -36,13 +36,15 @@ through d_cosim.
  [[ ]] drawn in Magic and simulated extracted
 ```
 
-The threshold is VREF = Vbase + Rth x Iunit x (code - 5.5). Vbase is the gate of a 1/8
-replica of the input device, connected as a diode behind a cascode that shares the
-preamplifier's cascode bias, so the replica runs at the input device's Vds and current
-density and sits at the preamplifier baseline. The trim bits steer unit currents either
-through Rth or straight into the replica, and a fixed sink of 5.4 units sets the offset,
-so the replica current never depends on the code. The replica's load and bleed gates are
-the preamplifier's own bias lines.
+The threshold is VREF = Vbase + Rth x Iunit x (code - 6). Vbase is the gate of a 3/8
+replica of the preamplifier's branch, drawn in the preamplifier's own finger widths and
+connected as a diode behind a cascode that shares the preamplifier's cascode bias, so the
+replica runs at the input device's Vds and current density and sits at the preamplifier
+baseline. The trim bits steer unit currents either through Rth or straight into the
+replica, and a fixed sink of 6 units sets the offset, so the replica current never depends
+on the code. The replica's load and bleed gates are the preamplifier's own bias lines.
+Rth is set for a step of 0.197 fC at typical in charge at which HIT fires, which is the
+static DAC step over the effective gain at the crossing, not over the peak gain.
 
 PA_OUT carries about 80 % of a fast VDDA step, because the preamplifier's high-impedance
 node couples to VDDA through its PMOS load and the follower (supply bench, typical,
@@ -70,71 +72,29 @@ HIT_EN falls first and the other enables one cycle later.
 
 ## Results
 
-| Row | Limit | Worst figure | Where | Bench | Source |
-|---|---|---|---|---|---|
-| Hits, 10 fC pad pulse and 4 fC calibration pulse | exactly 2 | 2 at every corner | all | channel | extracted core |
-| Jitter estimate at 10 fC | at most 45 ps (stretch 25) | 23.4 ps | slow_cold, 70 C | frontend | extracted core |
-| Jitter estimate at 4 fC | printed | 52.1 ps | typical, 70 C | frontend | extracted core |
-| Input-referred noise | at most 0.4 fC | 0.217 fC | fast_hot, 70 C | frontend | extracted core |
-| Closed-loop rise time at 10 fC | at most 1.0 ns | 0.939 ns | slow_cold, 70 C | frontend | extracted core |
-| Rise time of the preamplifier alone | at most 1.0 ns | 0.857 ns | slow_cold, 70 C | pulse | extracted preamp |
-| Preamplifier phase margin | at least 45 deg | 62.8 deg | slow_cold | loop | extracted core |
-| Replica loop phase margin | at least 45 deg | 69.3 deg | slow_cold | replica | extracted core |
-| First-stage gain at 1 GHz | at least 4.5 (own row) | 4.74 | fast_hot | disc_gain | extracted disc_front |
-| Threshold error after trim, 16 samples | at most 0.3 fC | 0.131 fC | fast_hot, sample 10 | trim | extracted core |
-| Threshold spread before trim (sigma) | printed | 1.55 fC | fast_hot | trim | extracted core |
-| Trim span | at least 6.0 fC | 6.11 fC | typical | dac | extracted core |
-| Trim step | at most 0.2 fC | 0.1971 fC | typical | dac | extracted core |
-| Trim step, every corner | stretch, at most 0.2 fC | 0.222 fC (missed) | fast_hot | dac | extracted core |
-| Time over threshold at 100 fC | at most 20 ns | 16.8 ns | slow_cold | tot | extracted core |
-| Time over threshold monotonic, 4 to 100 fC | rising | rising at every corner | all | tot | extracted core |
-| Injected charge, level at the supply | at least 100 fC | 119.3 fC | fast_hot | injector | schematic injector |
-| Injected charge at 1.71 V (own row) | at least 100 fC | 107.9 fC | fast_hot, 1.71 V | injector | schematic injector |
-| Injected charge at the 1 fC level | 0.8 to 1.2 fC | 0.859 fC | fast_hot | injector | schematic injector |
-| Injected charge rise time | 0.5 to 1.5 ns | 0.74 to 1.25 ns | fast_hot, slow_cold | injector | schematic injector |
-| First correct hit after enable | at most 2 us | 1.352 us | fast_hot | wakeup | extracted core |
-| Spurious hits from enable on | 0 | 0 at every corner | all | wakeup | extracted core |
-| Hits under +/-20 mV, 1 ns VDDA steps (own row) | 0 | 0 at every corner | all | supply | extracted core |
-| Hits under +/-20 mV, 1 ns steps of the chip ground (own row) | 0 | 0 at every corner | all | ground | extracted core |
-| PA_OUT - VREF excursion under VDDA steps | printed | 0.88 fC (4.6 mV) | fast_hot | supply | extracted core |
-| PA_OUT - VREF excursion under ground steps | printed | 0.90 fC (4.6 mV) | fast_hot | ground | extracted core |
-| Power, enabled and idle | at most 7 mW | 3.16 mW (1.76 mA) | typical | power | extracted core |
-| Power-down supply current | at most 2 uA | 1.13 uA | fast_hot | power | extracted core |
-| Preamplifier area | printed | 926.5 um2 (33.5 x 27.7 um) | | drc | layout |
-| First-stage area | printed | 1674.5 um2 (37.3 x 45.0 um) | | drc | layout |
-| Model against transistors, arrival at 4, 10 and 50 fC | at most 15 ps | 7.4 ps | slow_cold | model | model and extracted core |
-| Walk after correction from the width, 4 to 50 fC | stretch, at most 10 ps rms | 5.4 ps | typical | model | model |
-| Sequencer bench failures | 0 | 0 of 650214 checks | no corner | logic | RTL in Icarus |
-| Unknown sequencer outputs after reset | 0 | 0 of 199600 samples | no corner | logic | RTL in Icarus |
-| Routing and DRC violations of the sequencer | 0 | 0 | slow and fast | flow | routed sequencer |
-| Setup slack, slow and fast, 5 % derate | at least 0 | 17.92 ns | slow | flow | routed sequencer |
-| Hold slack, slow and fast, 5 % derate | at least 0 | 0.110 ns | fast | flow | routed sequencer |
+The tables below are written by `make results` (`doc/results.py`) from signoff's own table
+of the last `signoff run` of each configuration, `build/signoff/*/spec/table.md`. Each row
+gives its worst figure over the corners and where it stands, and each table names the
+cells that were extracted in its run. "On the schematic" is signoff's label for a channel
+run while any listed cell is simulated from its schematic: in `signoff/channel.toml` the
+preamplifier, disc_front, disc_back and trim_dac are extracted from their layouts
+(capacitance only), and the bias network and the injector are schematics with estimated
+wire loads.
 
-Every figure above comes from `signoff run` on `signoff/channel.toml`, `signoff/preamp.toml`
-and `signoff/disc_front.toml`. "Extracted core" means the channel with preamp and
-disc_front extracted from their layouts (capacitance only) and the other blocks simulated
-from their schematics with estimated wire loads. Both drawn cells pass DRC in the kit's
-KLayout deck and in Magic's full rules, and match their schematics in LVS. The datasheet,
-`doc/datasheet.md`, gives the same figures with the model, the jitter trade, the noise
-contributors and the power by block.
+<!-- results: generated by doc/results.py from build/signoff/*/spec/table.md, do not edit -->
+<!-- end of results -->
 
-The drawn core costs some speed. On the schematic the worst rise time is 0.855 ns and the
-worst jitter at 10 fC 22.7 ps (frontend bench, slow_cold, 70 C, schematic, run with
-`--schematic`), against 0.939 ns and 23.4 ps on the extracted core. The typical gain fell
-from 6.97 to 6.42 mV/fC (dac bench, typical, schematic and extracted core), so the
-threshold resistor was re-set for a 0.197 fC step at typical.
-
-At typical, a 10 fC pad pulse arrives at HIT 1.09 ns after the start of its drift current
-and gives 6.65 ns of time over threshold. A 4 fC calibration pulse arrives 1.87 ns after
-the strobe with 3.14 ns of time over threshold (channel bench, typical, extracted core).
+One row is not met: the threshold spread before trim at fast_hot, where the effective gain
+is lowest. It stands in `signoff/pending` with its best figure, and `doc/attempts/`
+records the analysis and the three attempts behind it. The trim range still covers every
+sample of the trim bench at every corner (the code margins in the table).
 
 The crossed corners (slow transistors at 1.89 V and fast ones at 1.71 V, each with the
 resistors and capacitors at both extremes) are run outside CI by `make crossed`, which
-writes `doc/crossed_corners.md` (extracted core). No binding row misses there. The trim
-span falls to 4.4 fC where the poly resistors are low and the gain is high (dac bench, ss
-at 1.71 and 1.89 V with low R and C, extracted core), because the unit current comes from
-IREF and does not follow the resistor. A trim search at ss, 1.71 V, low R and C used
-code 31 for one of 16 samples (trim bench run by hand, extracted core).
+runs every bench there through `signoff sim` and keeps signoff's verdicts in
+`doc/crossed_corners.md`, misses included. The frontend bench on the extracted core with
+resistance (`parasitics = "rc"`) is run outside CI by `make rc` and recorded in
+`doc/rc_frontend.md`, failures included.
 
 ![PA_OUT, VREF and HIT at typical](doc/channel_typical.png)
 
@@ -144,21 +104,35 @@ HIT stays high until PA_OUT falls below the lower threshold that the hysteresis 
 
 ## Layout
 
-The preamplifier and the first discriminator stage are drawn by one short Magic script
-each (`layout/preamp.tcl`, `layout/disc_front.tcl`) from the kit's device generators, and
-`make layout` writes their GDS into `build/layout/`. The preamplifier's input device is
-16 fingers in its own substrate ring, and the follower sits in an isolated p-well in deep
-n-well at VDDA. The p-well junction is not extracted, so `circuits/channel.spice` holds a
-57 fF stand-in from the kit's junction figures and the drawn well (163 um2, 51 um of edge,
-measured on the layout).
-The first stage's input quad is one row in its own n-well at TAIL, A B B A with dummy
-fingers at both ends, and its folding sinks are cross-coupled so that XP and XN stay
-apart. Every port is labelled on metal in the top cell, and so are the inner nets X and Y
-of the preamplifier and TAIL, XP and XN of the first stage.
+Four cells are drawn by one short Magic script each in `layout/`, from the kit's device
+generators, and `make layout` writes their GDS into `build/layout/`. Every port is
+labelled on metal in the top cell and reaches the cell edge where its neighbour connects,
+so that the channel can later be assembled by abutment and short straps. The upper row is
+preamp, disc_front and disc_back, with VDDA on the top edge and VSSA on the bottom edge.
+trim_dac sits under disc_front with its VSSA rail on its top edge and VREF leaving there.
+PA_OUT and disc_front's INP both sit 9.0 um above their cells' bottom edges.
+
+| Cell | Matching and layout |
+|---|---|
+| preamp | input device of 16 fingers of 9.375 um, each gate contacted at both ends, sources strapped to VSSA on both sides; load of 16 fingers of 8.75 um; follower in an isolated p-well in deep n-well at VDDA; discharge PMOS in its own n-well at PA_OUT |
+| disc_front | input quad in one row of 2-finger units, A B B A B A A B A B B A B A A B, with dummy fingers at both ends and mirrored drain straps and input routes; folding sinks cross-coupled; 9 kOhm loads beside the quad |
+| disc_back | stage-2 pair A A B B, B B A A with dummies, its loads P N N P with dummies, stage-3 pair and its PMOS mirror interleaved, each with dummies |
+| trim_dac | replica in the preamp's finger geometry, its input gates contacted at both ends, its follower in deep n-well; the 31 unit sources and 12 gate units in a 7 x 11 common-centroid array with dummies all round; the offset sinks and their unit gate in one row with dummies |
+
+The follower's p-well junctions are not extracted. `circuits/channel.spice` holds a 57 fF
+stand-in for the preamplifier's follower well, from the kit's junction figures and the
+drawn well (163 um2, 51 um of edge). The replica's follower well (34.5 um2, 24.2 um of
+edge, about 16 fF on VBASE) has no stand-in, because VBASE is not a port of trim_dac. With
+16 fF added there the replica loop's phase margin at slow_cold fell by 1.6 degrees in a run
+by hand.
 
 ![preamp layout](doc/preamp_layout.png)
 
 ![disc_front layout](doc/disc_front_layout.png)
+
+![disc_back layout](doc/disc_back_layout.png)
+
+![trim_dac layout](doc/trim_dac_layout.png)
 
 The pictures are made by `make layout-plots` (`doc/plot_layout.py`, with the klayout
 module of `$PYTHON_EXE`).
@@ -177,8 +151,9 @@ sign-off tool. Two commands do all the set-up and run the work:
 
 `make bench BENCH=frontend CORNER=slow_cold` runs any bench at one corner, `make plots`
 redraws the plot above, `make headroom CORNER=slow_cold` prints the cascode node and every
-tail's margin over Vdsat on the schematic, and `make crossed` renews the crossed-corner
-table. `make logic` runs the sequencer's testbench and reset test in Icarus, `make flow`
+tail's margin over Vdsat on the schematic, `make crossed` renews the crossed-corner page,
+`make rc` renews the record of the frontend bench with resistance extracted, and `make
+results` writes the results tables from the last `make signoff`. `make logic` runs the sequencer's testbench and reset test in Icarus, `make flow`
 takes the sequencer through the stock OpenROAD flow into `build/flow/` and `make
 flow-plot` draws it. `make model-record` runs the model bench at three corners and writes
 the walk, width and correction on a fine charge grid to `doc/model_record.md`, and `make
@@ -205,12 +180,20 @@ recovery and removal included.
 `signoff` judges every row of the specification in `signoff/channel.limits.toml` (a
 locked copy) over the corners typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -20 C,
 resistors and capacitors high) and fast_hot (ff, 1.89 V, 70 C, resistors and capacitors
-low), with a 16-sample fixed-seed mismatch run for the trimmed threshold.
-`signoff/preamp.toml` and `signoff/disc_front.toml` check the drawn cells (DRC, LVS,
-extraction) and one row on each block alone. Run all three with `make signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which
-holds every row, part and planted fault that is not met or not built yet, each with its
-reason.
+low), with a 16-sample fixed-seed mismatch run for the trimmed threshold and a 64-sample
+one for the threshold spread before trim. `signoff/preamp.toml`, `signoff/disc_front.toml`,
+`signoff/disc_back.toml` and `signoff/trim_dac.toml` check the drawn cells (DRC in the
+kit's KLayout deck and Magic's full rules, LVS, extraction) and one row on each block
+alone. Run all five with `make signoff`. Its last line is the verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which holds every row, part and planted fault that is not met or not
+built yet, each with its reason.
+
+The threshold searches of the trim, spread and dac benches start every transient from the
+no-hit state: a 1.5 uA pull into IN holds PA_OUT 30 mV under its baseline at the operating
+point and is released 20 ns before the pulse, so HIT never starts latched inside the
+hysteresis. The dac bench finds the charge at which HIT fires at codes 11, 16, 21, 26 and
+31, and takes each DAC step from operating points over the effective gain of its segment.
 
 Four planted faults check that the sign-off catches a designer's slip. signoff applies
 each patch in `tests/faults/` to a copy of the project and requires the named check to
@@ -219,7 +202,7 @@ fail.
 | Fault | Slip | Caught by |
 |---|---|---|
 | `mim_sized_at_typical.patch` | injector MIM sized for 60 fF at typical | injector_range at fast_hot (channel) |
-| `rth_set_for_schematic_gain.patch` | Rth kept at the length set for the schematic gain | trim_step (channel); it also moves the model's threshold at code 16 from 2.05 to 2.23 fC and its time of arrival at 4 fC by 51 ps (model bench, typical, run by hand on a patched copy) |
+| `rth_set_from_static_step.patch` | drawn Rth kept at the length set from the static DAC step over the peak gain | trim_step (channel) |
 | `follower_without_deep_nwell.patch` | follower drawn without its deep n-well | LVS of the drawn preamp (preamp) |
 | `disable_drops_enables_together.patch` | disable drops the analog enables with HIT_EN | logic_bench (channel) |
 
@@ -228,13 +211,13 @@ fail.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit per block, and `channel.spice`, which wires them |
-| `benches/` | plain ngspice decks, one per bench of the sign-off, their shared pins and supplies, and the configurations for runs outside CI (crossed corners, headroom) |
-| `dobtoa/` | Python: waveform measurements, the model and its bench and record, the trim search, the replica loop bench, the sequencer's bench runner, the flow runner, the crossed-corner runs, the post scripts of the channel, tot and wakeup benches |
+| `benches/` | plain ngspice decks, one per bench of the sign-off, their shared pins and supplies, and the configurations for runs outside CI (crossed corners, resistance extraction, headroom) |
+| `dobtoa/` | Python: waveform measurements, the model and its bench and record, the threshold searches of the trim, spread and dac benches, the replica loop bench, the capacitance reader, the sequencer's bench runner, the flow runner, the crossed-corner and RC runs, the post scripts of the channel, tot and wakeup benches |
 | `rtl/` | the wake-up sequencer, its d_cosim wrapper, its testbench and its reset test |
 | `flow/` | the OpenROAD flow configuration, constraints and post-CTS script of the sequencer |
 | `layout/` | the Magic scripts of the drawn cells |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, its cases, and the planted faults |
-| `doc/` | datasheet, design review, design notes, crossed corners, model record, the plots and their scripts |
+| `doc/` | datasheet, design review, design notes, attempts at unmet rows, crossed corners, RC record, model record, the results generator, the plots and their scripts |
 
 Python packages come from `requirements.txt` (numpy, scipy, pytest, matplotlib).

@@ -296,3 +296,85 @@ to unit length before the solve (doc/datasheet_runs.py).
 The first model bench read the replica devices as @xch.xdac.xmrep..., without the m.
 prefix of a MOS instance, and ngspice stopped with "no such device". The names now carry
 the prefix, and the bench fails on any ngspice error rather than reading a stale value.
+
+## Static trip by a DC sweep stalled
+The first static threshold bench swept a DC pad current through the discriminator's trip
+with `dc`. Near the trip every point fell back to gmin stepping, because the hysteresis
+loop has no continuous DC solution there, and ngspice ended in the middle of the sweep.
+The static trip now comes from a slow transient ramp of the pad current, -2 to +2 uA over
+0.3 us, which crosses the trip at about 0.27 mV of PA_OUT per ns (spread bench).
+
+## Settling pull left in the DAC operating points
+Every search transient starts with a 1.5 uA pull into IN that holds PA_OUT 30 mV under its
+baseline at the operating point. The first dac bench read its static DAC voltages from
+operating points with the pull still on, and printed VBASE 31 mV above the baseline. The
+pull is now off for those operating points (dac bench, typical).
+
+## Threshold spread under the sampled one, traced
+The model's spread (0.64 to 0.87 fC) lay under the sampled one (1.10 to 1.55 fC), and the
+gap was in the discriminator. Static trips of 64 samples at fast_hot on the schematic,
+with one block's matched devices made 16 times larger at a time, give these shares of
+the 4.15 mV spread with a 3/8 replica: disc_front's pair 7.2 mV2, stage 2 of disc_back 5.8
+mV2, the replica 3.8 mV2 and stage 3 1.1 mV2. Stage 2 is four times what the kit's
+threshold coefficient gives for its W = 4, L = 0.15 pair, because the first stage's DC gain
+is only 6.4 at fast_hot. A stage-2 pair of L = 0.3 took the first stage's gain at 1 GHz to
+4.41 (disc_gain bench, fast_hot), under its 4.5 row, so the first stage's loads went from
+5.8 to 9 kOhm instead. That raises its DC gain to 9.2 and its gain at 1 GHz from 5.3 to 7.0
+(fast_hot, schematic) and leaves stage 2's tail 0.21 V over Vdsat at slow_cold, where 12.7
+kOhm left 0.10 V.
+
+## Model threshold under the transistors'
+The model fires whenever its pulse crosses the threshold, with a delay that grows as the
+overdrive falls, and its delay law is fitted at overdrives of 0.3 to 24 times the
+threshold. Near the threshold the transistors need more charge than that law gives, so
+the model's threshold at code 16 reads 2.08 fC against 2.21 fC from the dac bench, and its
+step 0.196 against 0.213 fC (model and dac benches, typical, before the DAC was re-set).
+Adding overdrives of 0.1 and 0.2 to the fit spread its error from 3 to 30 ps and lost a
+falling edge, so the law was left as it was and the model's spread is 7 % optimistic.
+
+## Time over threshold past 20 ns at a crossing
+At ff, 1.71 V and 70 C with resistors and capacitors high the time over threshold at
+100 fC was 21.9 ns (limit 20 ns, tot bench, extracted core), because after the preamp
+saturates only Rf drains the input. A shorter Rf (17.5 instead of 20.5 um) brought it to
+18.2 ns on the schematic but cost 2 % of noise and 1.3 % of jitter at slow_cold (frontend
+bench, schematic). A PMOS diode from PA_OUT to IN, in its own n-well at PA_OUT, drains the
+input only while PA_OUT stands well above IN and gives 18.1 ns there with noise and jitter
+within 1 % (tot and frontend benches, extracted core). Its gate adds about 1.2 fF from IN to
+PA_OUT, which lowers the gain by 2.7 %, and at ff and 70 C it shortens the 4 fC time over
+threshold by 3.6 %.
+
+## Extracted disc_back twice as slow as its schematic
+The first drawing of disc_back took 1336 ps from a 10 mV crossing to HIT against 634 ps
+on the schematic (disc_back_delay bench, typical). Long parallel wires on C and O, its
+two most sensitive nodes (about 30 ps per fF), carried 10.9 and 7.0 fF. The C cluster was
+made compact, O moved to metal4 and the hysteresis switch beside C. Stage-3 dummies with
+their gates on O and D3 cost another 60 ps; they now sit between the drain and TAIL3 with
+the gate at VSSA. The drawn cell still takes about 0.9 ns against 0.56 ns on the schematic
+at 20 mV, which adds about 0.2 ns to the arrival at 10 fC.
+
+## Block bench started latched
+On the extracted disc_back the operating point of the delay bench settled with HIT high,
+because a start 10 mV below the crossing lies inside the 29 mV hysteresis of the block
+alone. The inputs now start 80 mV apart.
+
+## Layout generator traps met in trim_dac and disc_back
+Magic refuses to place a generated device exactly on top of an equal one, so the 77 unit
+devices of the DAC array are generated each at its own position. Guard-ring contacts on
+two adjacent sides of one device give mcon spacing errors at the ring corner, so each
+device uses one side or two opposite ones. netgen drops a dummy only when all of its
+terminals share one net, so dummy gates are tied to their own sources. Magic's full rules
+want n-diffusion within 15 um of a substrate tap (LU.2) and keep metal3 1.34 um from the
+MIM (capm.11).
+
+## Wider offset sinks broke metal1 spacing
+Widening the two offset sinks from 2 to 2.2 um, to move code 16 onto 2 fC, lengthened their
+source and drain metal1 towards the gate strap, 20 spacing errors in Magic's rules. The
+sinks now take contacts over 90 % of their width, as long as the unit gate's.
+
+## disc_front outputs and inputs
+With the cascodes and loads in the middle, OUTP and OUTN ran 25 and 14 um to the east
+edge and carried 4.6 and 3.7 fF, which took the gain at 1 GHz to 4.63 (disc_gain bench,
+fast_hot). The cascodes and loads moved to the east end, which brought them to 2.7 and 3.3
+fF. XP and XN run 5.1 um apart from their own straps, because lines 2.2 um apart on metal4
+coupled 2.8 fF. Magic couples same-layer lines up to 8 um apart, so both input routes went
+to metal3, 2.58 fF each to the opposite folding node.
