@@ -5,10 +5,12 @@ The plan was reviewed before design work by reading and hand calculation, and th
 findings below were fixed in the plan before any circuit was drawn. Each row gives
 the failing case, its severity, the fix, the run that covers it and what that run
 shows on the current circuit. Figures in the last column name their bench and corner.
-"Extracted core" means the channel with preamp and disc_front extracted from their
-layouts and the other blocks on their schematics. DR15 came from a second reading of
-the plan and the specification, and R1 to R8 from a review of the first landed channel,
-which was run on cases of its own.
+"Extracted core" means the channel with its drawn cells extracted from their layouts
+(preamp and disc_front, and from R9 on also disc_back and trim_dac) and the other blocks
+on their schematics. DR15 came from a second reading of the plan and the specification,
+R1 to R8 from a review of the first landed channel, and R9 to R18 from a review of the
+signed-off channel, each run on cases of its own. Figures in the rows of earlier findings
+are from the run that closed them.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +229,119 @@ which was run on cases of its own.
        worst removal slack 0.110 ns at the fast corner, recovery 18.69 ns at the slow
        corner (flow). The zero-delay bench cannot show the recovery hazard itself,
        so the flow's timing checks carry it
+   * - R9
+     - The dac bench divided the static DAC step by the peak gain and read 0.197 fC,
+       while the threshold that the discriminator applies, in charge at which HIT fires,
+       stepped by 0.211 fC at typical and up to 0.237 fC at fast_hot, so trim_step was
+       really missed.
+     - serious
+     - The dac bench is a command bench. It finds the charge at which HIT fires at codes
+       11, 16, 21, 26 and 31 and takes every DAC step, from operating points, over the
+       effective gain of its segment; codes without a charge threshold take the first
+       segment's gain. Rth went from l = 5.62 to 4.73 um for 0.197 fC at typical, and the
+       offset sink from 5.4 to 6 units to put code 16 at 2 fC. The planted Rth fault now
+       keeps the drawn Rth at 5.62 um.
+     - dac bench, rows trim_step and trim_span at typical, trim_step_corners printed;
+       fault rth_set_from_static_step
+     - 0.1996 fC largest step and 6.14 fC span at typical, code 16 at 2.01 fC (dac,
+       extracted core); 0.2061 fC at slow_cold and 0.2229 fC at fast_hot, so
+       trim_step_corners stays a printed miss in signoff/pending
+   * - R10
+     - 8 of 48 trim samples were recorded at 0 fC because their operating point started
+       with HIT latched inside the hysteresis, and the spread before trim (0.78 fC at
+       typical, 1.04 fC at fast_hot by a DC probe) left too little of the trim range
+       above the mean at fast_hot.
+     - serious
+     - Every search transient starts from the no-hit state (a 1.5 uA pull into IN held
+       at the operating point and released 20 ns before the pulse). A spread bench finds
+       each of 64 samples' threshold at code 16 from its static trip and a transient
+       search, with an own row at 0.75 fC. The replica went from 1/8 to 3/8 in the
+       preamp's finger widths (1.93 mA at typical against the 1.95 mA budget), and
+       disc_front's loads from 5.8 to 9 kOhm, which divides stage 2's share by two.
+     - spread bench, rows threshold_spread (own) and static_trip_spread (printed); trim
+       bench, code margins printed; doc/attempts/threshold_spread.md
+     - no sample at 0 fC; spread at code 16 0.886 fC at fast_hot against 0.75, so the
+       row stands in signoff/pending with three recorded attempts; after the search
+       every trim sample lies within 0.131 fC of 2 fC, at least 7 codes from code 0
+       and 9 from code 31 (trim, extracted core)
+   * - R11
+     - The kit's generator contacts each L = 0.15 gate finger at one end, so the preamp's
+       input device carried about 72 ohm of gate resistance, which the capacitance-only
+       extraction never sees; with resistance extracted the rise time reached 1.03 ns.
+     - serious
+     - Every input finger is contacted at both ends through poly bars over both contact
+       rows, and the sources reach VSSA on both sides through a metal3 plate. The
+       replica's input is drawn the same way.
+     - frontend bench with parasitics "rc" at three corners outside CI (`make rc`,
+       doc/rc_frontend.md); rise_time, noise and jitter_10fc on the C-only sign-off
+     - see doc/rc_frontend.md for the runs with resistance; on the C-only sign-off
+       the rise time is 0.934 ns at slow_cold, 70 C (frontend, extracted core)
+   * - R12
+     - At ff, 1.71 V and 70 C with resistors and capacitors high the time over threshold
+       at 100 fC was 20.6 ns (limit 20 ns), because after saturation Rf alone drained the
+       input.
+     - serious
+     - A PMOS diode across Rf (pfet_01v8_lvt, W = 4, L = 0.35, source and n-well at
+       PA_OUT, gate and drain at IN) conducts once PA_OUT stands well above IN and drains
+       the input in saturation. At rest its Vgs is zero, so it adds no noise. A shorter Rf
+       (17.5 um) was tried first; it reached 18.2 ns there but cost 2 % of noise and
+       1.3 % of jitter at slow_cold.
+     - tot bench, rows tot_100fc and tot_monotonic at every corner and at the six
+       crossings (`make crossed`)
+     - 15.6, 18.2 and 14.7 ns at typical, slow_cold and fast_hot (tot, extracted core);
+       18.1 ns at ff, 1.71 V, 70 C, high R and C against 21.9 ns without the diode (tot,
+       extracted core, run by hand); the crossings in doc/crossed_corners.md
+   * - R13
+     - disc_front's quad was A B B A in groups of 8 fingers, so every finger next to the
+       dummies belonged to A, a systematic offset of about 2.6 mV by hand that the
+       extraction cannot show, and XP/XN and INP/INN differed by 1.4 and 1.2 fF.
+     - moderate
+     - 2-finger units in the order A B B A B A A B A B B A B A A B with dummies at both
+       ends, drain straps and input routes mirrored.
+     - LVS; caps bench (extracted XP, XN, INP and INN printed); threshold_trimmed
+     - LVS match; XP 24.13 and XN 24.07 fF, INP 16.66 and INN 16.76 fF (caps,
+       extracted disc_front), against 21.88 and 23.28, 11.58 and 10.36 fF before
+   * - R14
+     - Most ports lay 6 to 18 um inside the cells, so preamp and disc_front could not
+       abut, yet the PA_OUT wire estimate had been dropped.
+     - moderate
+     - Every port of the four drawn cells reaches the edge where its neighbour connects.
+       PA_OUT and INP both sit 9.0 um above their cells' bottom edges, so PA_OUT keeps a
+       0.2 fF estimate for a strap under a micron until the channel is assembled.
+     - the channel benches; later the assembled channel's LVS
+     - port positions in the README's layout section; every channel row met
+   * - R15
+     - `dobtoa/crossed.py` read the limits and judged the crossed-corner figures itself.
+     - moderate
+     - `make crossed` runs every bench at the six crossings through `signoff sim` on
+       `benches/crossed.toml`, which includes `signoff/channel.toml` and adds the
+       corners, and keeps signoff's own row lines in `doc/crossed_corners.md`.
+     - `make crossed`
+     - doc/crossed_corners.md holds signoff's row lines, misses included
+   * - R16
+     - The preamp-alone bench had neither the p-well stand-in nor the IN wire load.
+     - minor
+     - One subcircuit, preamp_loads in `circuits/channel.spice`, carries both and the
+       PA_OUT estimate, for the channel and the pulse bench.
+     - preamp_rise_alone
+     - 0.913 ns at slow_cold, 70 C (pulse, extracted preamp), 0.857 ns before the
+       loads were added
+   * - R17
+     - The replica's input was one finger of 18.75 um against the preamp's 9.375 um,
+       which put VBASE 1.1 mV under the baseline at slow_cold.
+     - minor
+     - The replica uses the preamp's finger widths (the preamp's load went to 16
+       fingers of 8.75 um so that the replica's load is whole fingers too), and VBASE
+       less the baseline is printed.
+     - dac bench, row replica_offset (printed)
+     - VBASE less the baseline 0.003, -0.071 and 0.174 mV at typical, slow_cold and
+       fast_hot (dac, extracted core), against -1.10 mV at slow_cold before
+   * - R18
+     - disc_back's output inverter is sized for a 20 fF wire; loaded as a converter's
+       input would load it, HIT rises in 1.7 ns and arrives 0.73 ns later at slow_cold.
+     - moderate
+     - Open. A buffer sized for the next stage's input comes with the time-of-arrival
+       converter.
+     - the channel bench with the converter's input as HIT's load, when the converter
+       is added
+     - open

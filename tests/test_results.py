@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-CASE = pathlib.Path(__file__).parent / "cases" / "results" / "build" / "signoff" / "demo"
+CASE = pathlib.Path(__file__).parent / "cases" / "results_run"
 spec = importlib.util.spec_from_file_location("results", pathlib.Path(__file__).parents[1] / "doc" / "results.py")
 results = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(results)

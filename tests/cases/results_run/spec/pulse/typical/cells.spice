@@ -1,0 +1,2 @@
+* dobtoa demo cells
+* preamp, extracted by Magic

@@ -8,8 +8,8 @@ trim sets the threshold of each channel, an on-chip injector gives you calibrati
 of 1 to 100 fC, and a wake-up sequencer powers the channel up in order and masks HIT until
 the channel has settled.
 
-The channel runs from one analog supply of 1.71 to 1.89 V over -20 to 70 C, and draws
-3.16 mW at typical when enabled and 1.13 uA at most when powered down.
+The channel runs from one analog supply of 1.71 to 1.89 V over -20 to 70 C. Its power,
+enabled and idle, and its power-down current are in the results table below.
 
 ## How you use the channel
 
@@ -17,10 +17,10 @@ The channel runs from one analog supply of 1.71 to 1.89 V over -20 to 70 C, and 
 2. Raise ENABLE. The sequencer raises EN_BIAS, EN_PA, EN_DISC and HIT_EN in turn (see the
    timing table below). HIT stays low until HIT_EN rises.
 3. Set TRIM4 to TRIM0 for the channel. Code 16 gives a threshold of about 2 fC before
-   trim, but mismatch moves it by 1.1 to 1.5 fC (sigma), and some channels fire with no
-   charge at code 16. To trim, inject a charge of 2 fC with the calibration injector and
-   search the code at which HIT just fires. The search takes 14 to 38 injections a
-   channel.
+   trim at typical, and mismatch moves it by the spread in the results table (sigma of 64
+   samples). To trim, inject a charge of 2 fC with the calibration injector and search the
+   code at which HIT just fires, starting each injection with HIT low. The trim bench's
+   search takes 14 to 21 injections a channel.
 4. Read the rising edge of HIT as the time of arrival and its width as the time over
    threshold, and correct the arrival with a curve of arrival against width. Take that
    curve from a calibration scan with the injector over 4 to 50 fC.
@@ -80,54 +80,19 @@ hit, at every corner (wakeup bench, whole channel with the sequencer in d_cosim)
 
 The corners are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.71 V, -20 C, resistors and
 capacitors high) and fast_hot (ff, 1.89 V, 70 C, resistors and capacitors low). Jitter,
-noise and rise time are also run at -20, 27 and 70 C at each corner. Each figure is the
-worst over the corners from `signoff run` on `signoff/channel.toml`, `signoff/preamp.toml`
-and `signoff/disc_front.toml`. "Extracted core" means the channel with the preamplifier and
-the first discriminator stage extracted from their layouts (capacitance only) and the other
-blocks simulated from their schematics with estimated wire loads. Jitter is an estimate,
-the rms noise from .noise divided by the slope of PA_OUT at the threshold.
+noise and rise time are also run at -20, 27 and 70 C at each corner. The tables below are
+written by `make results` from signoff's own tables of the last `signoff run` of each
+configuration, and name the cells extracted in each run. Jitter is an estimate, the rms
+noise from .noise divided by the slope of PA_OUT at the threshold.
 
-| Figure | Limit | Worst | Where | Bench | Source |
-|---|---|---|---|---|---|
-| Hits, 10 fC pad pulse and 4 fC calibration pulse | exactly 2 | 2 | every corner | channel | extracted core |
-| Jitter at 10 fC | at most 45 ps (stretch 25) | 23.4 ps | slow_cold, 70 C | frontend | extracted core |
-| Jitter at 4 fC | printed | 52.1 ps | typical, 70 C | frontend | extracted core |
-| Input-referred noise | at most 0.4 fC | 0.217 fC | fast_hot, 70 C | frontend | extracted core |
-| Rise time at 10 fC | at most 1.0 ns | 0.939 ns | slow_cold, 70 C | frontend | extracted core |
-| Rise time, preamplifier alone | at most 1.0 ns | 0.857 ns | slow_cold, 70 C | pulse | extracted preamp |
-| Preamplifier phase margin | at least 45 deg | 62.8 deg | slow_cold | loop | extracted core |
-| Replica loop phase margin | at least 45 deg | 69.3 deg | slow_cold | replica | extracted core |
-| First-stage gain at 1 GHz | at least 4.5 | 4.74 | fast_hot | disc_gain | extracted disc_front |
-| Threshold error after trim, 16 samples | at most 0.3 fC | 0.131 fC | fast_hot | trim | extracted core |
-| Threshold spread before trim (sigma) | printed | 1.55 fC | fast_hot | trim | extracted core |
-| Trim span | at least 6.0 fC | 6.11 fC | typical | dac | extracted core |
-| Trim step | at most 0.2 fC | 0.1971 fC | typical | dac | extracted core |
-| Trim step, every corner | stretch, at most 0.2 fC | 0.222 fC (missed) | fast_hot | dac | extracted core |
-| Time over threshold at 100 fC | at most 20 ns | 16.8 ns | slow_cold | tot | extracted core |
-| Time over threshold, 4 to 100 fC | rising | rising | every corner | tot | extracted core |
-| Injected charge at the supply level | at least 100 fC | 119.3 fC | fast_hot | injector | schematic injector |
-| Injected charge at 1.71 V | at least 100 fC | 107.9 fC | fast_hot, 1.71 V | injector | schematic injector |
-| Injected charge at the 1 fC level | 0.8 to 1.2 fC | 0.859 fC | fast_hot | injector | schematic injector |
-| Injected charge rise time | 0.5 to 1.5 ns | 0.74 to 1.25 ns | fast_hot, slow_cold | injector | schematic injector |
-| First correct hit after enable | at most 2 us | 1.352 us | fast_hot | wakeup | extracted core |
-| Spurious hits from enable on | 0 | 0 | every corner | wakeup | extracted core |
-| Hits under +/-20 mV, 1 ns VDDA steps | 0 | 0 | every corner | supply | extracted core |
-| Hits under +/-20 mV, 1 ns steps of the chip ground | 0 | 0 | every corner | ground | extracted core |
-| PA_OUT - VREF excursion under VDDA steps | printed | 0.88 fC | fast_hot | supply | extracted core |
-| PA_OUT - VREF excursion under ground steps | printed | 0.90 fC | fast_hot | ground | extracted core |
-| Power, enabled and idle | at most 7 mW | 3.16 mW | typical | power | extracted core |
-| Supply current, enabled | stretch, at most 1.95 mA | 1.76 mA | typical | power | extracted core |
-| Power-down supply current | at most 2 uA | 1.13 uA | fast_hot | power | extracted core |
-| Model against transistors, arrival at 4, 10, 50 fC | at most 15 ps | 7.4 ps | slow_cold | model | model and extracted core |
-| Walk after correction, 4 to 50 fC | stretch, at most 10 ps rms | 5.4 ps | typical | model | model |
-| Sequencer bench failures | 0 | 0 of 650214 checks | | logic | RTL, Icarus |
-| Unknown sequencer outputs after reset | 0 | 0 of 199600 samples | | logic | RTL, Icarus |
-| Routing and DRC violations | 0 | 0 | | flow | routed sequencer |
-| Setup slack, slow and fast, 5 % derate | at least 0 | 17.92 ns | slow | flow | routed sequencer |
-| Hold slack, slow and fast, 5 % derate | at least 0 | 0.110 ns | fast | flow | routed sequencer |
+<!-- results: generated by doc/results.py from build/signoff/*/spec/table.md, do not edit -->
+<!-- end of results -->
 
-At typical, a 10 fC pad pulse arrives at HIT 1.09 ns after the start of its drift current
-and gives 6.65 ns of time over threshold (channel bench, extracted core).
+The sections on the model, jitter and rise time, noise contributors, power by block and
+limits of use below keep the figures of the previous version of the channel, made by
+`make datasheet-data` and `make model-record` before disc_back and trim_dac were drawn
+(1/8 replica, 5.8 kOhm first-stage loads, no discharge diode across Rf). They were not
+run again for this version, and where they differ from the table above, the table holds.
 
 ![Time over threshold against charge](tot_vs_charge.png)
 
@@ -184,22 +149,32 @@ use. `make model-record` writes the walk, the width and the residual on a 71-poi
 
 ## Threshold and trim
 
-The threshold is VREF = Vbase + Rth x Iunit x (code - 5.5), where Vbase is a 1/8 replica
-of the preamplifier's input device at the preamplifier baseline. Codes 0 to 5 put VREF
-under the baseline, so HIT stays high there. One LSB is 0.197 fC at typical, and the 31
-steps span 6.11 fC. The step is 0.222 fC at fast_hot, because the gain falls there while
-Rth x Iunit does not. After a trim search the threshold lies within 0.131 fC of 2 fC in 16
-mismatch samples at each corner.
+The threshold is VREF = Vbase + Rth x Iunit x (code - 6), where Vbase is a 3/8 replica of
+the preamplifier's branch at the preamplifier baseline. Codes 0 to 6 put VREF at or under
+the baseline, so HIT stays high there. The step and the span are the threshold as the
+discriminator applies it, in charge at which HIT fires: the dac bench finds that charge at
+codes 11, 16, 21, 26 and 31 and takes every DAC step, from operating points, over the
+effective gain of its segment. The effective gain at the crossing lies about 11 % under
+the peak gain, because a pulse that only just crosses needs more charge to fire within
+the search window, and Rth is set for 0.197 fC a code at typical with that gain. It moves
+about 20 % over the corners while Rth x Iunit does not, so the step is larger at
+slow_cold and fast_hot, and the trim search picks each channel's code at its corner.
 
-The spread before trim is 1.10 to 1.55 fC (sigma of 16 samples, trim bench), and 8 of the
-48 sample runs fire HIT with no charge at code 16. The model gives only 0.64 to 0.87 fC from
-the kit's mismatch coefficients over the square root of each device's area, with the
-preamplifier's input device against its replica (3.45 mV) and the first stage's pair
-(2.43 mV) as the largest terms (`doc/model_record.md`). A 64-sample DC run of VREF against
-the baseline gave 3.9 mV of sigma on the schematic, near the model's 3.6 mV for the same
-terms, so the rest of the gap, a factor of about 1.7, lies in the discriminator. It has not
-been traced further. The trim range of -1.1 to +5.0 fC covers every sample at every locked
-corner, and after the search every sample lies within 0.131 fC of 2 fC.
+Every threshold search starts from the no-hit state. A 1.5 uA pull into IN holds PA_OUT
+30 mV under its baseline at the operating point and is released 20 ns before the pulse,
+so no search starts with HIT latched inside the hysteresis. The spread bench finds the
+threshold at code 16 of 64 mismatch samples at each corner, each from its static trip on a
+slow ramp of the pad current and a transient search seeded by it. The spread is met at
+typical and slow_cold and missed at fast_hot, where the effective gain is lowest; the
+first stage's lvt input pair is the largest term there (`doc/attempts/threshold_spread.md`).
+The trim bench still brings every one of its 16 samples at each corner within the row of
+2 fC, and the table gives each trimmed code's distance to codes 0 and 31.
+
+The model's threshold and step at code 16 are printed beside the dac bench's. The model
+fires whenever its pulse crosses VREF, with a delay law fitted at overdrives of 0.3 to 24
+times the threshold, so near the threshold it needs less charge than the transistors and
+reads its threshold and step about 12 % low. Its spread, taken at its own step, is
+optimistic by the same share.
 
 ![Threshold before and after trim](threshold_trim.png)
 
