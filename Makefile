@@ -95,6 +95,12 @@ datasheet-data: setup layout
 crossed: setup rtl layout
 	$(PYTHON) -m dobtoa.crossed $(BENCHES)
 
+# frontend bench with resistance extracted, outside CI, the table for doc/rc_frontend.md
+.PHONY: rc-record
+rc-record: setup rtl layout
+	signoff sim benches/rc.toml frontend --corner typical,slow_cold,fast_hot -j 2 --out $(BUILD)/rc-frontend
+	$(PYTHON) -m dobtoa.rc_record after=$(BUILD)/rc-frontend
+
 # headroom of the tails and loads at one corner, on the schematic
 headroom: setup rtl
 	signoff sim benches/schematic.toml headroom --corner $(CORNER) --schematic

@@ -260,8 +260,9 @@ are from the run that closed them.
        disc_front's loads from 5.8 to 9 kOhm, which divides stage 2's share by two.
      - spread bench, rows threshold_spread (own) and static_trip_spread (printed); trim
        bench, code margins printed; doc/attempts/threshold_spread.md
-     - no sample at 0 fC; spread at code 16 0.886 fC at fast_hot against 0.75, so the
-       row stands in signoff/pending with three recorded attempts; after the search
+     - no sample at 0 fC; spread at code 16 0.607, 0.562 and 0.773 fC at typical,
+       slow_cold and fast_hot (spread, extracted core), so the row misses at fast_hot
+       and stands in signoff/pending with three recorded attempts; after the search
        every trim sample lies within 0.131 fC of 2 fC, at least 7 codes from code 0
        and 9 from code 31 (trim, extracted core)
    * - R11
@@ -272,10 +273,11 @@ are from the run that closed them.
      - Every input finger is contacted at both ends through poly bars over both contact
        rows, and the sources reach VSSA on both sides through a metal3 plate. The
        replica's input is drawn the same way.
-     - frontend bench with parasitics "rc" at three corners outside CI (`make rc`,
+     - frontend bench with parasitics "rc" at three corners outside CI (`make rc-record`,
        doc/rc_frontend.md); rise_time, noise and jitter_10fc on the C-only sign-off
-     - see doc/rc_frontend.md for the runs with resistance; on the C-only sign-off
-       the rise time is 0.934 ns at slow_cold, 70 C (frontend, extracted core)
+     - with resistance extracted, 0.982 ns and 27.6 ps at slow_cold, 70 C against
+       1.032 ns and 31.5 ps before (frontend, rc, doc/rc_frontend.md); on the C-only
+       sign-off 0.934 ns (frontend, extracted core)
    * - R12
      - At ff, 1.71 V and 70 C with resistors and capacitors high the time over threshold
        at 100 fC was 20.6 ns (limit 20 ns), because after saturation Rf alone drained the
