@@ -378,3 +378,13 @@ fast_hot). The cascodes and loads moved to the east end, which brought them to 2
 fF. XP and XN run 5.1 um apart from their own straps, because lines 2.2 um apart on metal4
 coupled 2.8 fF. Magic couples same-layer lines up to 8 um apart, so both input routes went
 to metal3, 2.58 fF each to the opposite folding node.
+
+## Test case under an ignored folder
+The first test case of the results generator sat in tests/cases/results/build/signoff/,
+which the project's ignore list hides under build/, so the clean-clone CI had no files and
+three tests failed. The case now sits in tests/cases/results_run/.
+
+## Crossed runs past signoff's bench limit
+Four of six tot runs at the crossings, started at low priority beside a whole sign-off
+run, passed signoff's 30-minute limit for one bench run and ended without a verdict. They
+were run again on a quieter machine, four at a time, and gave their verdicts.
