@@ -291,8 +291,9 @@ are from the run that closed them.
      - tot bench, rows tot_100fc and tot_monotonic at every corner and at the six
        crossings (`make crossed`)
      - 15.6, 18.2 and 14.7 ns at typical, slow_cold and fast_hot (tot, extracted core);
-       18.1 ns at ff, 1.71 V, 70 C, high R and C against 21.9 ns without the diode (tot,
-       extracted core, run by hand); the crossings in doc/crossed_corners.md
+       19.1 ns at ff, 1.71 V, 70 C, high R and C, the worst crossing, and 12.2 to 18.5 ns
+       at the other five (tot through `make crossed`, extracted core); 21.9 ns there
+       without the diode
    * - R13
      - disc_front's quad was A B B A in groups of 8 fingers, so every finger next to the
        dummies belonged to A, a systematic offset of about 2.6 mV by hand that the
