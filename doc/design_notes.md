@@ -339,7 +339,8 @@ saturates only Rf drains the input. A shorter Rf (17.5 instead of 20.5 um) broug
 18.2 ns on the schematic but cost 2 % of noise and 1.3 % of jitter at slow_cold (frontend
 bench, schematic). A PMOS diode from PA_OUT to IN, in its own n-well at PA_OUT, drains the
 input only while PA_OUT stands well above IN and gives 18.1 ns there with noise and jitter
-within 1 % (tot and frontend benches, extracted core). Its gate adds about 1.2 fF from IN to
+within 1 % (tot and frontend benches, extracted core), and 19.1 ns once the DAC was re-set
+(tot through `make crossed`). Its gate adds about 1.2 fF from IN to
 PA_OUT, which lowers the gain by 2.7 %, and at ff and 70 C it shortens the 4 fC time over
 threshold by 3.6 %.
 
