@@ -8,7 +8,7 @@ shows on the current circuit. Figures in the last column name their bench and co
 "Extracted core" means the channel with its drawn cells extracted from their layouts
 (preamp and disc_front, and from R9 on also disc_back and trim_dac) and the other blocks
 on their schematics. DR15 came from a second reading of the plan and the specification,
-R1 to R8 from a review of the first landed channel, and R9 to R18 from a review of the
+R1 to R8 from a review of the first landed channel, and R9 to R19 from a review of the
 signed-off channel, each run on cases of its own. Figures in the rows of earlier findings
 are from the run that closed them.
 
@@ -348,3 +348,10 @@ are from the run that closed them.
      - the channel bench with the converter's input as HIT's load, when the converter
        is added
      - open
+   * - R19
+     - The datasheet gave the injector as the trim row's reference, omitted that CAL_EN
+       edges inject, and kept old supply, ground and 100 fC figures.
+     - moderate
+     - Datasheet corrected.
+     - supply, ground and tot benches
+     - figures per corner in limits of use

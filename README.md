@@ -61,7 +61,7 @@ extracted core, in the table below).
 | IREF | analog in | 10 uA reference current sunk by the channel |
 | EN_BIAS, EN_PA, EN_DISC, HIT_EN | digital in | enables from the wake-up sequencer, active high |
 | TRIM4 to TRIM0 | digital in | threshold trim, code 16 gives about 2 fC before trim |
-| CAL, CAL_EN, VCAL | in | calibration strobe (rising edge injects), enable, and level; VCAL = Q / 73.5 fF |
+| CAL, CAL_EN, VCAL | in | calibration strobe, enable and level; a rising CAL with CAL_EN high, or a falling CAL_EN with CAL low, injects VCAL x 73.5 fF (datasheet) |
 | HIT | digital out | rising edge is the time of arrival, width is the time over threshold |
 
 The wake-up sequencer (`rtl/wake_sequencer.sv`) takes CLK (40 MHz), RST_N and ENABLE. It

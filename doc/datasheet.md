@@ -18,9 +18,12 @@ enabled and idle, and its power-down current are in the results table below.
    timing table below). HIT stays low until HIT_EN rises.
 3. Set TRIM4 to TRIM0 for the channel. Code 16 gives a threshold of about 2 fC before
    trim at typical, and mismatch moves it by the spread in the results table (sigma of 64
-   samples). To trim, inject a charge of 2 fC with the calibration injector and search the
-   code at which HIT just fires, starting each injection with HIT low. The trim bench's
-   search takes 14 to 21 injections a channel.
+   samples). The trim row is met with a 2 fC drift pulse on the pad as the reference of the
+   search (trim bench): it finds the charge at which HIT fires at a few codes, each pulse
+   starting with HIT low, and keeps the code closest to 2 fC, in 14 to 21 pad pulses a
+   channel. A search on the injector at VCAL = 2 fC / 73.5 fF sets the threshold lower,
+   because the injected charge follows the MIM corner and its slower edge needs more charge
+   to fire, and it fails the 0.3 fC row at typical and fast_hot (design review, R19).
 4. Read the rising edge of HIT as the time of arrival and its width as the time over
    threshold, and correct the arrival with a curve of arrival against width. Take that
    curve from a calibration scan with the injector over 4 to 50 fC.
@@ -29,7 +32,10 @@ enabled and idle, and its power-down current are in the results table below.
 The calibration injector steps a drawn 73.5 fF MIM capacitor onto IN when CAL rises with
 CAL_EN high. The injected charge is VCAL x 73.5 fF, so you set VCAL = Q / 73.5 fF, which is
 13.6 mV for 1 fC and 1.36 V for 100 fC. Over the corners the 1 fC level gives 0.859 to
-1.146 fC, because the MIM moves with the process.
+1.146 fC, because the MIM moves with the process. A falling CAL injects the opposite charge.
+CAL_EN steps the plate too, since the plate sits at VCAL only while CAL_EN is high and CAL
+low: with CAL low, CAL_EN falling injects VCAL x 73.5 fF and CAL_EN rising the opposite
+charge, so set VCAL to 0 V before you change CAL_EN.
 
 ## Ports
 
@@ -40,8 +46,8 @@ CAL_EN high. The injected charge is VCAL x 73.5 fF, so you set VCAL = Q / 73.5 f
 | IREF | analog in | 10 uA reference current sunk by the channel, cut off in power-down |
 | EN_BIAS, EN_PA, EN_DISC, HIT_EN | digital in | enables from the sequencer, active high |
 | TRIM4 to TRIM0 | digital in | threshold trim code, binary, TRIM4 most significant |
-| CAL | digital in | calibration strobe, a rising edge injects |
-| CAL_EN | digital in | injector enable, active high |
+| CAL | digital in | calibration strobe; with CAL_EN high a rising edge injects VCAL x 73.5 fF, a falling edge the opposite charge |
+| CAL_EN | digital in | injector enable, active high; with CAL low a falling edge injects VCAL x 73.5 fF and a rising edge the opposite charge, so set VCAL to 0 V first |
 | VCAL | analog in | injection level, 0 V to VDDA, Q = VCAL x 73.5 fF |
 | HIT | digital out | rising edge is the time of arrival, width is the time over threshold |
 
@@ -171,11 +177,12 @@ noise from .noise divided by the slope of PA_OUT at the threshold.
 
 <!-- end of results -->
 
-The sections on the model, jitter and rise time, noise contributors, power by block and
-limits of use below keep the figures of the previous version of the channel, made by
-`make datasheet-data` and `make model-record` before disc_back and trim_dac were drawn
-(1/8 replica, 5.8 kOhm first-stage loads, no discharge diode across Rf). They were not
-run again for this version, and where they differ from the table above, the table holds.
+The sections on the model, jitter and rise time, noise contributors and power by block
+below, and the limits of use marked "previous version", keep the figures of the previous
+version of the channel, made by `make datasheet-data`, `make model-record` and runs by
+hand before disc_back and trim_dac were drawn (1/8 replica, 5.8 kOhm first-stage loads, no
+discharge diode across Rf). They were not run again for this version, and where they
+differ from the table above, the table holds.
 
 ![Time over threshold against charge](tot_vs_charge.png)
 
@@ -364,24 +371,27 @@ low-capacitance corner. The trim DAC's VREF filter is a 27 x 27 um MIM.
 
 - Supply 1.71 to 1.89 V and temperature -20 to 70 C. The channel was run at the three
   locked corners and at six crossed corners outside CI (`doc/crossed_corners.md`).
-- Trim every channel before use. At code 16, 8 of 48 sample runs fired HIT with no charge.
-- The trim step exceeds 0.2 fC at fast_hot (0.222 fC). At ss with low resistors and
-  capacitors the span falls to 4.4 fC, and one of 16 samples needed code 31, the top of the
-  range.
-- A charge under about 2.5 fC fires HIT after a long and strongly varying delay. Correct
-  the walk only over the charge range you calibrate.
+- Trim every channel before use. At code 16, 8 of 48 sample runs fired HIT with no charge
+  (previous version).
+- The trim step exceeds 0.2 fC at slow_cold (0.2061 fC) and fast_hot (0.2229 fC) (dac
+  bench of the sign-off run). At ss with low resistors and capacitors the span fell to
+  4.4 fC, and one of 16 samples needed code 31, the top of the range (previous version).
+- A charge under about 2.5 fC fires HIT after a long and strongly varying delay (previous
+  version). Correct the walk only over the charge range you calibrate.
 - Above about 50 fC the preamplifier saturates. HIT stays one pulse and its width keeps
-  rising, up to 16.8 ns at 100 fC.
-- A 20 mV step of VDDA with a 1 ns edge moves PA_OUT - VREF by up to 0.88 fC, and a
-  20 mV step of the chip ground by up to 0.90 fC, both without a hit. Larger or faster
-  disturbances were not run.
+  rising, up to 18.179 ns at 100 fC (slow_cold, results table) and 19.1 ns at the worst
+  crossing (`doc/crossed_corners.md`).
+- A 20 mV step of VDDA with a 1 ns edge moves PA_OUT - VREF by 0.82, 0.33 and 1.36 fC at
+  typical, slow_cold and fast_hot, and a 20 mV step of the chip ground by 0.81, 0.32 and
+  1.34 fC, all without a hit (supply and ground benches of the sign-off run, extracted
+  core). Larger or faster disturbances were not run.
 - The pad must return to VSSA. A step between VSSA and the sensor's return couples through
   the 4 pF as charge, 4 fC for each millivolt.
-- A 1 pC pulse gives one hit of 44.6 ns. PA_OUT is back within 0.5 mV of its baseline
-  100 ns later, and a 4 fC pulse 300 ns after it arrives within 4 ps of one on a quiet
-  channel (run by hand at typical on the extracted core).
+- A 1 pC pulse gives one hit. PA_OUT was back within 0.5 mV of its baseline 100 ns later,
+  and a 4 fC pulse 300 ns after it arrived within 4 ps of one on a quiet channel (run by
+  hand at typical, previous version).
 - Changing the trim code while the channel is armed (16 to 15, back to 16, to 24 and to 8)
-  gave no hit at typical (run by hand on the extracted core). Other corners were not run.
+  gave no hit at typical (run by hand, previous version). Other corners were not run.
 - Jitter figures are estimates from .noise over the slope, because the devices are silent
   in a transient.
 - Pads other than 4 pF were not run.
