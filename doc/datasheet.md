@@ -20,10 +20,11 @@ enabled and idle, and its power-down current are in the results table below.
    trim at typical, and mismatch moves it by the spread in the results table (sigma of 64
    samples). The trim row is met with a 2 fC drift pulse on the pad as the reference of the
    search (trim bench): it finds the charge at which HIT fires at a few codes, each pulse
-   starting with HIT low, and keeps the code closest to 2 fC, in 14 to 21 pad pulses a
-   channel. A search on the injector at VCAL = 2 fC / 73.5 fF sets the threshold lower,
-   because the injected charge follows the MIM corner and its slower edge needs more charge
-   to fire, and it fails the 0.3 fC row at typical and fast_hot (design review, R19).
+   starting with HIT low, and keeps the code closest to 2 fC, in 12 to 25 pad pulses a
+   channel (its 48 samples in the sign-off run). A search on the injector at VCAL = 2 fC /
+   73.5 fF sets the threshold lower, because the injected charge follows the MIM corner and
+   its slower edge needs more charge to fire, and it fails the 0.3 fC row at typical and
+   fast_hot (design review, R19).
 4. Read the rising edge of HIT as the time of arrival and its width as the time over
    threshold, and correct the arrival with a curve of arrival against width. Take that
    curve from a calibration scan with the injector over 4 to 50 fC.
