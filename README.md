@@ -44,7 +44,8 @@ baseline. The trim bits steer unit currents either through Rth or straight into 
 replica, and a fixed sink of 6 units sets the offset, so the replica current never depends
 on the code. The replica's load and bleed gates are the preamplifier's own bias lines.
 Rth is set for a step of 0.197 fC at typical in charge at which HIT fires, which is the
-static DAC step over the effective gain at the crossing, not over the peak gain.
+static DAC step over the effective gain at the crossing, not over the peak gain; the dac
+bench gives 0.1996 fC at typical on the extracted core (results table).
 
 PA_OUT carries about 80 % of a fast VDDA step, because the preamplifier's high-impedance
 node couples to VDDA through its PMOS load and the follower (supply bench, typical,

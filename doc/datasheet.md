@@ -24,7 +24,7 @@ enabled and idle, and its power-down current are in the results table below.
    channel (its 48 samples in the sign-off run). A search on the injector at VCAL = 2 fC /
    73.5 fF sets the threshold lower, because the injected charge follows the MIM corner and
    its slower edge needs more charge to fire, and it fails the 0.3 fC row at typical and
-   fast_hot (design review, R19).
+   fast_hot (`doc/design_notes.md`, injector as the trim reference).
 4. Read the rising edge of HIT as the time of arrival and its width as the time over
    threshold, and correct the arrival with a curve of arrival against width. Take that
    curve from a calibration scan with the injector over 4 to 50 fC.

@@ -389,3 +389,22 @@ three tests failed. The case now sits in tests/cases/results_run/.
 Four of six tot runs at the crossings, started at low priority beside a whole sign-off
 run, passed signoff's 30-minute limit for one bench run and ended without a verdict. They
 were run again on a quieter machine, four at a time, and gave their verdicts.
+
+## Injector as the trim reference
+A trim search on the injector at VCAL = 2 fC / 73.5 fF misses the 0.3 fC trim row at
+typical and fast_hot (design review, R19). The injected charge follows the MIM corner (the
+1 fC level gives 0.859 fC at fast_hot, injector bench) and its edge is slower than the
+drift current, so it needs more charge to fire HIT than a pad pulse. The trim row holds for
+a 2 fC pad pulse (trim bench), and the datasheet's step 3 now names that reference. No
+circuit change: an injector trim would need VCAL scaled per corner or a faster edge.
+
+## CAL_EN edges inject
+The plate sits at VCAL only while CAL_EN is high and CAL low (`circuits/injector.spice`),
+so with CAL low a falling CAL_EN steps it as a rising CAL does and fires HIT, and a rising
+CAL_EN injects the opposite charge. The datasheet now tells the user to set VCAL to 0 V
+before changing CAL_EN. The select logic is unchanged.
+
+## Datasheet count typed from an earlier run
+The datasheet gave the trim search as 14 to 21 pulses a channel, typed by hand from an
+earlier run. The 48 trim samples of the sign-off run took 12 to 25 pad pulses each (the
+transients line of each sample's log), and the datasheet now gives that.
